@@ -1,0 +1,49 @@
+# UMBIC build and test
+
+ROOT := $(abspath .)
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := opamp azsw inmux preamp latch lvlup lvldn bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CTRL_VVP := build/ctrl/umbic_ctrl.vvp
+
+.PHONY: all netlist ctrl sim test test-ctrl test-tcl clean
+
+all: netlist ctrl
+
+netlist: $(NETLISTS)
+
+# xschem needs a HOME of its own with .xschem, or parallel runs collide
+build/xschem/home/.xschem:
+	mkdir -p $@
+
+# xschem exits 0 on a bad schematic, so the netlist is checked for its subckt line
+build/xschem/%.spice: xschem/%.sch | build/xschem/home/.xschem
+	rm -f $@
+	HOME=$(ROOT)/build/xschem/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  -o $(ROOT)/build/xschem -N $*.spice --tcl 'set undo_type memory; set top_is_subckt 1' $< \
+	  > build/xschem/$*.log 2>&1
+	grep -qi '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "netlist of $* has no .subckt"; exit 1; }
+
+ctrl: $(CTRL_VVP)
+
+$(CTRL_VVP): rtl/umbic_ctrl.sv rtl/umbic_ctrl_cosim.sv
+	mkdir -p build/ctrl
+	iverilog -g2012 -o $@ rtl/umbic_ctrl.sv rtl/umbic_ctrl_cosim.sv
+
+# one 64-count conversion at typical
+sim: all
+	signoff sim signoff/umbic.toml adc64 --corner tt
+
+test-ctrl: rtl/umbic_ctrl.sv tests/umbic_ctrl_tb.sv
+	mkdir -p build/ctrl
+	iverilog -g2012 -o build/ctrl/umbic_ctrl_tb.vvp rtl/umbic_ctrl.sv tests/umbic_ctrl_tb.sv
+	cd build/ctrl && vvp -n umbic_ctrl_tb.vvp
+
+test-tcl:
+	tclsh tests/run_tcl_tests.tcl
+
+test: all test-ctrl test-tcl
+
+clean:
+	rm -rf build

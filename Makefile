@@ -7,7 +7,7 @@ CELLS := opamp azsw inmux preamp latch lvlup lvldn bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CTRL_VVP := build/ctrl/umbic_ctrl.vvp
 
-.PHONY: all netlist ctrl sim test test-ctrl test-tcl clean
+.PHONY: all netlist ctrl sim test test-ctrl signoff clean
 
 all: netlist ctrl
 
@@ -40,10 +40,13 @@ test-ctrl: rtl/umbic_ctrl.sv tests/umbic_ctrl_tb.sv
 	iverilog -g2012 -o build/ctrl/umbic_ctrl_tb.vvp rtl/umbic_ctrl.sv tests/umbic_ctrl_tb.sv
 	cd build/ctrl && vvp -n umbic_ctrl_tb.vvp
 
-test-tcl:
-	tclsh tests/run_tcl_tests.tcl
+# every configuration in signoff/, whole; its last line is the verdict
+signoff: all
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
-test: all test-ctrl test-tcl
+test: all test-ctrl signoff
 
 clean:
 	rm -rf build

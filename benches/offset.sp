@@ -1,0 +1,103 @@
+UMBIC residual offset after auto-zero
+* Two conversions. The first integrates VIN = VCM for 64 counts after one auto-zero, and its
+* VINT drift is the offset. The second integrates a known 0.25 V and gives the integration gain
+* G of this run, so the drift is referred to the input.
+
+.include $ROOT/spice/umbic.spice
+.include $ROOT/benches/isfet.spice
+
+.param vknown=0.25
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* references, each through 1 kOhm
+vcmsource vcm_s 0 {vdd/2}
+rcm vcm_s vcm 1k
+vrefsource vrefn_s 0 {vdd/2-1.024}
+rrefn vrefn_s vrefn 1k
+
+* bias input, 10 uA from AVDD with 10 MOhm across
+ibias avdd ibias 10u
+rbias avdd ibias 10meg
+
+* ISFET model: VCM for the first conversion, VCM + vknown from 140 us on, while the mux is
+* on VREFN or VCM
+vsig drive vcm_s pwl(0 0 140u 0 140.1u {vknown})
+xisfet vin drive isfet
+
+* 1 MHz clock, reset released between edges, 64-count mode
+vclk clk_s 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+rclk clk_s clk 1k
+vrst rst_s 0 pwl(0 0 2.25u 0 2.255u {dvdd})
+rrst rst_s rst_n 1k
+vlen len_s 0 0
+rlen len_s len 1k
+
+xdut vin vcm vrefn ibias clk rst_n len code9 code8 code7 code6 code5 code4 code3 code2 code1
++ code0 eoc ovr unr avdd 0 dvdd umbic
+
+* The drift at 2 mV of offset is only 85 uV, so the tolerances are tight.
+.option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
+.control
+save v(xdut.vint) v(xdut.s_cm) v(xdut.s_in) v(xdut.azn_h) v(xdut.azx_h) v(xdut.oos_h)
++ v(dvdd) v(avdd) v(drive) v(vcm_s)
+tran 20n 270u
+
+* phase edges from the controller (DVDD) and the level shifters (AVDD)
+let cm_rel = v(xdut.s_cm) - v(dvdd) / 2
+let in_rel = v(xdut.s_in) - v(dvdd) / 2
+let azn_rel = v(xdut.azn_h) - v(avdd) / 2
+let azx_rel = v(xdut.azx_h) - v(avdd) / 2
+let oos_rel = v(xdut.oos_h) - v(avdd) / 2
+
+* a failed measure keeps its old value, so start from none
+let t_leave1 = 0
+let t_end1 = 0
+let t_leave2 = 0
+let t_end2 = 0
+let t_azn = 0
+let t_azx = 0
+let t_oos = 0
+meas tran t_leave1 when cm_rel=0 fall=1
+meas tran t_end1 when in_rel=0 fall=1
+meas tran t_leave2 when cm_rel=0 fall=2
+meas tran t_end2 when in_rel=0 fall=2
+meas tran t_azn when azn_rel=0 fall=1
+meas tran t_azx when azx_rel=0 fall=1
+meas tran t_oos when oos_rel=0 fall=1
+if t_end2 = 0
+  echo "error: the second integration did not end"
+  quit 1
+end
+if t_oos = 0
+  echo "error: no auto-zero release seen"
+  quit 1
+end
+
+* VINT 20 ns before the mux leaves VCM and before INT ends, so at the same clock phase
+meas tran v_start1 find v(xdut.vint) at=t_leave1-20n
+meas tran v_end1 find v(xdut.vint) at=t_end1-20n
+meas tran v_start2 find v(xdut.vint) at=t_leave2-20n
+meas tran v_end2 find v(xdut.vint) at=t_end2-20n
+meas tran input2 find v(drive,vcm_s) at=t_end2-20n
+let drift_zero = v_end1 - v_start1
+let drift_known = v_end2 - v_start2
+let gain = (drift_zero - drift_known) / input2
+let vos_mv = -drift_zero / gain * 1e3
+let drift_uv = drift_zero * 1e6
+
+let azn_off_us = t_azn * 1e6
+let azx_off_us = t_azx * 1e6
+let oos_off_us = t_oos * 1e6
+let release_order = (t_azn lt t_azx) * (t_azx lt t_oos)
+echo "azn_off_us = $&azn_off_us"
+echo "azx_off_us = $&azx_off_us"
+echo "oos_off_us = $&oos_off_us"
+echo "release_in_order = $&release_order"
+echo "gain = $&gain"
+echo "drift_uv = $&drift_uv"
+echo "vos_mv = $&vos_mv"
+.endc
+.end

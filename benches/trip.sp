@@ -1,0 +1,71 @@
+UMBIC comparator trip level against VINT0
+* Integrator and comparator after one auto-zero. VINT is walked below VINT0 and then slowly
+* back up through it, with a strobe every microsecond, and the trip level is VINT at the first
+* strobe that reads 1, less VINT0. The op-amp's offset is stored with the preamp's, so a
+* mismatch run shows whether both are cancelled.
+
+.include $ROOT/spice/integrator.spice
+.include $ROOT/spice/comparator.spice
+
+.param vcm={vdd/2} tstep=100m
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* VCM through 1 kOhm
+vcmsource vcm_s 0 {vcm}
+rcm vcm_s vcm 1k
+
+* bias input, 10 uA from AVDD with 10 MOhm across
+ibias avdd ibias 10u
+rbias avdd ibias 10meg
+xbias ibias vbn vb avdd 0 bias
+
+* U as the mux would drive it: VCM through AZ, 100 mV above for 60 us (VINT falls about 4 mV),
+* then 100 mV below, so that VINT crosses VINT0 about 60 us later at 67 uV per strobe
+vu us 0 pwl(0 {vcm} 64u {vcm} 64.005u {vcm+tstep} 124u {vcm+tstep} 124.005u {vcm-tstep})
+ru us u 3k
+
+* auto-zero phases at AVDD with 5 ns edges: S_azn opens at 61 us, S_azx at 62, S_oos at 63
+vazn azn 0 pwl(0 {vdd} 61u {vdd} 61.005u 0)
+vaznb azn_b 0 pwl(0 0 61u 0 61.005u {vdd})
+vazx azx 0 pwl(0 {vdd} 62u {vdd} 62.005u 0)
+vazxb azx_b 0 pwl(0 0 62u 0 62.005u {vdd})
+voos oos 0 pwl(0 {vdd} 63u {vdd} 63.005u 0)
+voosb oos_b 0 pwl(0 0 63u 0 63.005u {vdd})
+
+* strobe every microsecond from 64.5 us, high for half a clock
+vstrobe strobe 0 pulse(0 {vdd} 64.5u 5n 5n 495n 1u)
+
+xint u vint vcm vbn azn azn_b azx azx_b avdd 0 integrator
+xcmp vint vcm vbn vb oos oos_b strobe latched avdd 0 comparator
+xdown latched decision dvdd 0 lvldn
+cdecision decision 0 20f
+
+.option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
+.control
+save v(vint) v(decision) v(dvdd)
+tran 20n 250u
+
+meas tran vint0 find v(vint) at=63.98u
+
+* a failed measure keeps its old value, so start from none
+let t_trip = 0
+let decision_rel = v(decision) - v(dvdd) / 2
+meas tran t_trip when decision_rel=0 rise=1 from=124.5u
+if t_trip = 0
+  echo "error: the comparator did not trip"
+  quit 1
+end
+
+* the strobe that made the decision, and the step between strobes
+let t_strobe = floor((t_trip - 0.5u) * 1e6) * 1e-6 + 0.5u
+meas tran vint_strobe find v(vint) at=t_strobe
+meas tran vint_before find v(vint) at=t_strobe-1u
+let step_uv = (vint_strobe - vint_before) * 1e6
+let trip_mv = (vint_strobe - vint0) * 1e3 - step_uv / 2e3
+echo "step_uv = $&step_uv"
+echo "trip_mv = $&trip_mv"
+.endc
+.end

@@ -7,7 +7,7 @@ CELLS := opamp azsw inmux preamp latch lvlup lvldn bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CTRL_VVP := build/ctrl/umbic_ctrl.vvp
 
-.PHONY: all netlist ctrl sim test test-ctrl signoff clean
+.PHONY: all netlist ctrl sim test test-ctrl test-schematics logic-reset signoff clean
 
 all: netlist ctrl
 
@@ -40,13 +40,27 @@ test-ctrl: rtl/umbic_ctrl.sv tests/umbic_ctrl_tb.sv
 	iverilog -g2012 -o build/ctrl/umbic_ctrl_tb.vvp rtl/umbic_ctrl.sv tests/umbic_ctrl_tb.sv
 	cd build/ctrl && vvp -n umbic_ctrl_tb.vvp
 
+# the typed-out schematics must match their scripts
+test-schematics:
+	rm -rf build/typed && mkdir -p build/typed
+	for script in scripts/*_sch.tcl; do tclsh $$script build/typed || exit 1; done
+	for sheet in build/typed/*.sch; do \
+	  cmp -s $$sheet xschem/$$(basename $$sheet) || { echo "$$sheet differs from its script's output"; exit 1; }; \
+	done
+
+# reset test for the logic_reset row; prints the count of unknown output bits
+logic-reset: rtl/umbic_ctrl.sv tests/umbic_ctrl_reset_tb.sv
+	mkdir -p build/ctrl
+	iverilog -g2012 -o build/ctrl/umbic_ctrl_reset_tb.vvp rtl/umbic_ctrl.sv tests/umbic_ctrl_reset_tb.sv
+	vvp -n build/ctrl/umbic_ctrl_reset_tb.vvp
+
 # every configuration in signoff/, whole; its last line is the verdict
 signoff: all
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: all test-ctrl signoff
+test: all test-schematics test-ctrl signoff
 
 clean:
 	rm -rf build

@@ -35,10 +35,17 @@ $(CTRL_VVP): rtl/umbic_ctrl.sv rtl/umbic_ctrl_cosim.sv
 sim: all
 	signoff sim signoff/umbic.toml adc64 --corner tt
 
-test-ctrl: rtl/umbic_ctrl.sv tests/umbic_ctrl_tb.sv
+# The controller's sequence cases. A failing case passes CI only while it is listed, with its
+# reason, in tests/cases/ctrl_known_misses; a run that ends without its failures line fails.
+test-ctrl: rtl/umbic_ctrl.sv tests/umbic_ctrl_tb.sv tests/cases/ctrl_known_misses
 	mkdir -p build/ctrl
 	iverilog -g2012 -o build/ctrl/umbic_ctrl_tb.vvp rtl/umbic_ctrl.sv tests/umbic_ctrl_tb.sv
-	cd build/ctrl && vvp -n umbic_ctrl_tb.vvp
+	cd build/ctrl && { vvp -n umbic_ctrl_tb.vvp > umbic_ctrl_tb.log 2>&1; cat umbic_ctrl_tb.log; }
+	grep -q '^failures = [0-9]*$$' build/ctrl/umbic_ctrl_tb.log || { echo "controller cases: no failures line"; exit 1; }
+	@status=0; for name in $$(sed -n 's/^FAIL \([^:]*\):.*/\1/p' build/ctrl/umbic_ctrl_tb.log); do \
+	  if grep -q "^$$name " tests/cases/ctrl_known_misses; then echo "listed miss: $$name"; \
+	  else echo "unlisted failing case: $$name"; status=1; fi; \
+	done; exit $$status
 
 # the typed-out schematics must match their scripts
 test-schematics:

@@ -54,7 +54,10 @@ clunr unr 0 20f
 .control
 save vavdd#branch v(eoc) v(ovr) v(unr) v(dvdd) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.vint) v(drive) v(vcm_s)
-tran 20n 205u
+* The controller's outputs read 0 at the operating point, before d_cosim has run, so the
+* auto-zero switches would be open and CAZ, Cint and Coos would float. The run starts
+* from rest instead (uic); reset is held for 2.25 us and AZ lasts 64 us after it.
+tran 20n 205u uic
 
 * a failed measure keeps its old value, so start from none
 let teoc = 0
@@ -84,7 +87,8 @@ let half = level / 2
 let code = (b9 gt half)*512 + (b8 gt half)*256 + (b7 gt half)*128 + (b6 gt half)*64
 let code = code + (b5 gt half)*32 + (b4 gt half)*16 + (b3 gt half)*8 + (b2 gt half)*4
 let code = code + (b1 gt half)*2 + (b0 gt half)
-meas tran vsig_v find v(drive,vcm_s) at=1u
+let vsig_wave = v(drive) - v(vcm_s)
+meas tran vsig_v find vsig_wave at=1u
 let ideal = 64 * vsig_v / 1.024
 let code_err = abs(code - ideal)
 let flag_ovr = fovr gt half

@@ -43,7 +43,10 @@ xdut vin vcm vrefn ibias clk rst_n len code9 code8 code7 code6 code5 code4 code3
 .control
 save v(xdut.vint) v(xdut.s_cm) v(xdut.s_in) v(xdut.azn_h) v(xdut.azx_h) v(xdut.oos_h)
 + v(dvdd) v(avdd) v(drive) v(vcm_s)
-tran 20n 270u
+* The controller's outputs read 0 at the operating point, before d_cosim has run, so the
+* auto-zero switches would be open and CAZ, Cint and Coos would float. The run starts
+* from rest instead (uic); reset is held for 2.25 us and AZ lasts 64 us after it.
+tran 20n 270u uic
 
 * phase edges from the controller (DVDD) and the level shifters (AVDD)
 let cm_rel = v(xdut.s_cm) - v(dvdd) / 2
@@ -81,7 +84,8 @@ meas tran v_start1 find v(xdut.vint) at=t_leave1-20n
 meas tran v_end1 find v(xdut.vint) at=t_end1-20n
 meas tran v_start2 find v(xdut.vint) at=t_leave2-20n
 meas tran v_end2 find v(xdut.vint) at=t_end2-20n
-meas tran input2 find v(drive,vcm_s) at=t_end2-20n
+let input_wave = v(drive) - v(vcm_s)
+meas tran input2 find input_wave at=t_end2-20n
 let drift_zero = v_end1 - v_start1
 let drift_known = v_end2 - v_start2
 let gain = (drift_zero - drift_known) / input2

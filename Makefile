@@ -33,7 +33,7 @@ $(CTRL_VVP): rtl/umbic_ctrl.sv rtl/umbic_ctrl_cosim.sv
 
 # one 64-count conversion at typical
 sim: all
-	signoff sim signoff/umbic.toml adc64 --corner tt
+	signoff sim signoff/umbic.toml adc64 --corner tt --at vsig=0.5
 
 # The controller's sequence cases. A failing case passes CI only while it is listed, with its
 # reason, in tests/cases/ctrl_known_misses; a run that ends without its failures line fails.

@@ -3,50 +3,18 @@ UMBIC residual offset after auto-zero
 * VINT drift is the offset. The second integrates a known 0.25 V and gives the integration gain
 * G of this run, so the drift is referred to the input.
 
-.include $ROOT/spice/umbic.spice
-.include $ROOT/benches/isfet.spice
+.include $ROOT/benches/converter.spice
 
+* VCM for the first conversion and VCM + vknown from 140 us on, while the mux is on VREFN or VCM
 .param vknown=0.25
-
-* supplies
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-
-* references, each through 1 kOhm
-vcmsource vcm_s 0 {vdd/2}
-rcm vcm_s vcm 1k
-vrefsource vrefn_s 0 {vdd/2-1.024}
-rrefn vrefn_s vrefn 1k
-
-* bias input, 10 uA from AVDD with 10 MOhm across
-ibias avdd ibias 10u
-rbias avdd ibias 10meg
-
-* ISFET model: VCM for the first conversion, VCM + vknown from 140 us on, while the mux is
-* on VREFN or VCM
-vsig drive vcm_s pwl(0 0 140u 0 140.1u {vknown})
-xisfet vin drive isfet
-
-* 1 MHz clock, reset released between edges, 64-count mode
-vclk clk_s 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
-rclk clk_s clk 1k
-vrst rst_s 0 pwl(0 0 2.25u 0 2.255u {dvdd})
-rrst rst_s rst_n 1k
-vlen len_s 0 0
-rlen len_s len 1k
-
-xdut vin vcm vrefn ibias clk rst_n len code9 code8 code7 code6 code5 code4 code3 code2 code1
-+ code0 eoc ovr unr avdd 0 dvdd umbic
+.param vsig=0 long_mode=0 vstep={vknown} tstep=140u
 
 * The drift at 2 mV of offset is only 85 uV, so the tolerances are tight.
 .option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 .control
 save v(xdut.vint) v(xdut.s_cm) v(xdut.s_in) v(xdut.azn_h) v(xdut.azx_h) v(xdut.oos_h)
 + v(dvdd) v(avdd) v(drive) v(vcm_s)
-* The controller's outputs read 0 at the operating point, before d_cosim has run, so the
-* auto-zero switches would be open and CAZ, Cint and Coos would float. The run starts
-* from rest instead (uic); reset is held for 2.25 us and AZ lasts 64 us after it.
-tran 20n 270u uic
+tran 20n 270u
 
 * phase edges from the controller (DVDD) and the level shifters (AVDD)
 let cm_rel = v(xdut.s_cm) - v(dvdd) / 2

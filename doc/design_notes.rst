@@ -2,8 +2,9 @@ UMBIC design notes
 ==================
 
 Each design failure met on the way, with its cause and the fix that the design now carries.
-Figures name the run that made them. All figures here come from schematic simulation unless
-a note says otherwise.
+All figures here come from simulation of the schematics. Where a note names a bench, the figure
+is that bench's under `signoff sim`. The others come from short ngspice decks of one block at one
+corner, run while designing and not kept in the project.
 
 Integrator
 ----------
@@ -18,3 +19,64 @@ Cff led the line by 2.5 counts at the start of DE
    0.18 count late; 10 MOhm, 0.45 count late; 25 MOhm, 2.2 counts late. Taps onto the line
    (Cff from an inner node, scaled by 1/(1-x)^2) did no better than 0.3 count. The design uses
    8 MOhm in four segments.
+
+Op-amp and auto-zero switches
+-----------------------------
+
+Well leakage discharged CAZ
+   With equal NMOS and PMOS in S_azx, the PMOS well junction on X leaked about 2.2 pA at 85 C,
+   which moves CAZ's stored offset over the 1 ms window. The switches are now mostly NMOS with
+   a small PMOS, and the leakage on X fell to 0.51 pA.
+
+Single-piece dummies over-cancelled the charge
+   Dummies drawn as one device of half the switch width left -1.0 fC on X when the switch
+   opened. Dummies that are one finger of the switch itself, so that their edges match, left
+   +0.24 fC.
+
+Nulling resistor and Miller capacitor
+   The nulling resistor was swept for the auto-zero loop, whose margin is the tighter of the
+   two, and 3.2 kOhm was kept. The Miller capacitor was lowered from 40 to 33.7 pF so that GBW
+   stays at 0.77 MHz at ss_hot, above the 0.6 MHz that the code budget assumes. At tt the opamp
+   bench gives 105.6 dB, 101.5 degrees in the integrator loop and 62.7 degrees in the auto-zero
+   loop at a GBW of 1.00 MHz (signoff sim, schematic).
+
+Charge onto X at ss_hot is over its budget
+   At ss_hot the switches still leave +0.66 fC on X when S_azx opens, against the plan's
+   0.4 fC. On 30 pF that is 22 uV at the op-amp input, small against the 2 mV offset limit,
+   and the offset rows are met, but the budget line itself is still open.
+
+Comparator
+----------
+
+The preamp clips 30 mV of stored offset at ss_cold
+   The preamp's gain is its tail current times an rhigh load over the pair's gm, and at
+   ss_cold the load is high and the pair is cold, so the gain rises to 32.0 against 24.9 at
+   tt (preamp bench, signoff sim, schematic). With 30 mV at its input the output then sits on
+   the diode clamp and the gain falls to 9.9, while at tt it is still 23.3. Offsets of that size
+   are far beyond the mismatch runs, where VINT0 spread by 0.26 mV (sigma), so we set the
+   stored-offset range to the review's case of 16 mV (8 mV from each stage). At 16 mV the gain
+   is 31.2 at ss_cold and 21.8 at ff_cold, the lowest. A wider range would need a clamp that
+   opens later or a load that tracks the pair's gm.
+
+Comparator bench
+----------------
+
+The trip point read 16 mV off
+   The comp bench first read the trip point at the comparator's input, behind the 1 kOhm
+   source, at the strobe edge. The latch kicks that node at the edge, so the first tt run
+   printed a trip level of -15.9 mV. The bench now reads the source voltage at the same instant,
+   and the same run gave 0.018 mV.
+
+Whole converter
+---------------
+
+No operating point with the controller in d_cosim
+   The first adc64 runs at tt failed at the operating point for vsig of 0.5 and 0.75 V and
+   passed for 0.25 V only by chance. Before d_cosim has run, every controller output reads 0,
+   so the auto-zero switches and S_oos are open at the operating point. CAZ, Cint and the Coos
+   plates then have no DC path, and the matrix is singular (every node came back as nan). We
+   first started the conversion decks from rest with uic, which ran at tt but failed at ff_cold
+   with a time step too small on the bias line within the first nanosecond. The bench wiring
+   now sets CAZ's plate, the summing node and the two latch-side Coos plates to AVDD/2 with .ic
+   for the operating point only. Reset closes the switches at once, and the 64 clocks of AZ
+   settle every node. At ff_cold the first conversion then read 16 against 15.625.

@@ -90,14 +90,21 @@ Second review of the plan
        the line's own rate.
      - The project row cff_lag holds the largest lag or lead after a DE step, from the first
        strobe on, to 0.45 count at every corner. At tt the lag bench measured a lead of 2.49
-       counts with a plain Cff and 0.16 count with the series resistor. Whole-converter
-       conversions at 1 to 5 counts are pending.
+       counts with a plain Cff and 0.16 count with the series resistor. The project rows
+       code_low (64 counts, vsig 20, 50 and 80 mV) and code1024_low (1024 counts, vsig 2, 3
+       and 5 mV) convert low codes on the transistors at tt. A 1024-count conversion of
+       VCM + 2 mV read 2 (signoff sim, adc1024 bench, tt, schematic).
    * - R9
      - high
      - Mismatch. With 8 mV of op-amp offset and 8 mV of preamp offset, a preamp of high gain
        clips while it stores them during AZ, and with its gain collapsed a 4 mV latch offset
        moves the trip point by about 3 counts. No row looked at the comparator's trip point
        under mismatch.
-     - The preamp's gain is bounded (at least 20, at most about 30) and it has a stated input
-       offset range.
-     - See the comparator section of the design notes for the trip-level row.
+     - The preamp's gain is set by resistor loads near 25, and a diode clamp holds its output
+       near 1 V differential. Its stored-offset range is 16 mV, the case's two offsets adding.
+       The project rows preamp_gain (20 to 35) and preamp_range (at least 20 with 16 mV at
+       its input) hold both at every corner.
+     - The project rows comp_trip (every corner) and comp_trip_mc (ten fixed-seed mismatch
+       samples at tt) hold the trip level minus VINT0 to 0.2 mV, from the trip bench, which
+       runs the real integrator and comparator through one auto-zero. At tt it read -0.016 mV,
+       and the ten samples read -0.149 to 0.051 mV (signoff sim, trip bench, schematic).

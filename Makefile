@@ -6,10 +6,17 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := opamp azsw inmux preamp latch lvlup lvldn bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CTRL_VVP := build/ctrl/umbic_ctrl.vvp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := opamp azsw
+GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all netlist ctrl sim test test-ctrl test-schematics logic-reset signoff clean
+# Python with KLayout's database module: $PYTHON_EXE if it has one, else the EDA install's own
+KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python,\
+  $(shell $(python) -c 'import klayout.db' >/dev/null 2>&1 && echo $(python))))
 
-all: netlist ctrl
+.PHONY: all netlist ctrl sim test test-ctrl test-schematics logic-reset signoff clean test-rules rules layout plots-layout
+
+all: netlist ctrl layout
 
 netlist: $(NETLISTS)
 
@@ -24,6 +31,22 @@ build/xschem/%.spice: xschem/%.sch | build/xschem/home/.xschem
 	  -o $(ROOT)/build/xschem -N $*.spice --tcl 'set undo_type memory; set top_is_subckt 1' $< \
 	  > build/xschem/$*.log 2>&1
 	grep -qi '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "netlist of $* has no .subckt"; exit 1; }
+
+layout: $(GDS)
+
+# Magic writes the generated device cells into its working folder, so each cell gets a fresh one
+build/gds/%.gds: layout/%.tcl layout/helpers.tcl
+	rm -rf build/magic/$* $@
+	mkdir -p build/magic/$* build/gds
+	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/layout/$*.tcl \
+	  < /dev/null > $*.log 2>&1
+	test -s $@ || { cat build/magic/$*/$*.log; echo "Magic wrote no GDS for $*"; exit 1; }
+
+# layout plots for the documentation (KLayout, not run in CI)
+plots-layout: layout
+	for cell in $(LAYOUTS); do \
+	  klayout -b -r doc/layout_plot.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 ctrl: $(CTRL_VVP)
 
@@ -67,7 +90,17 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: all test-schematics test-ctrl signoff
+# LU.b and wide-line spacing, our own script on cases from tests/cases/rules
+test-rules:
+	@python="$(KLAYOUT_PYTHON)"; test -n "$$python" || { echo "no Python with klayout: tried $(PYTHON_EXE) /opt/eda/bin/python"; exit 1; }; \
+	$$python tests/test_rules.py
+
+# the same script on the drawn blocks; a block not yet drawn fails
+rules:
+	@python="$(KLAYOUT_PYTHON)"; test -n "$$python" || { echo "no Python with klayout: tried $(PYTHON_EXE) /opt/eda/bin/python"; exit 1; }; \
+	$$python scripts/rules.py build/gds/opamp.gds build/gds/azsw.gds build/gds/preamp.gds
+
+test: all test-schematics test-ctrl test-rules signoff
 
 clean:
 	rm -rf build

@@ -80,3 +80,59 @@ No operating point with the controller in d_cosim
    now sets CAZ's plate, the summing node and the two latch-side Coos plates to AVDD/2 with .ic
    for the operating point only. Reset closes the switches at once, and the 64 clocks of AZ
    settle every node. At ff_cold the first conversion then read 16 against 15.625.
+
+Layout
+------
+
+The op-amp and the auto-zero switches are drawn by Tcl scripts in layout/ that place the kit's
+Magic device generators and wire them, and `make layout` writes build/gds/opamp.gds and
+build/gds/azsw.gds. The input pair is two rows of 20 fingers with a dummy finger at each end.
+Each pair of fingers shares a drain, and the rows read ABBAABBAAB and the same reversed, so
+M1 and M2 have one centroid. The mirror is one row of dummy, M4, M3, M3, M4 and dummy. Every
+NMOS row has a substrate tie strip below it and the PMOS sit in one well ring, which keeps every N+ area within
+20 um of a tie (LU.b). Both cells pass DRC, LVS and extraction in their own sign-off
+configurations, where the op-amp alone gives 104.8 dB of DC gain at worst (ss_hot) and S_azx
+1.18 kOhm at worst (ss_hot), both extracted.
+
+The converter benches simulate the two extractions (capacitance only). At tt, with both cells
+extracted against both as schematics, signoff sim gave the following. Only these two benches
+were rerun on the extraction, at tt only and without mismatch.
+
+========================================  ===========  ===========
+Figure                                    Extracted    Schematic
+========================================  ===========  ===========
+Op-amp DC gain (opamp bench)              105.61 dB    105.61 dB
+Integrator loop phase margin              100.6 deg    101.5 deg
+Integrator loop GBW                       0.987 MHz    1.000 MHz
+Auto-zero loop phase margin               62.1 deg     62.7 deg
+Residual offset (offset bench)            -0.214 mV    -0.166 mV
+========================================  ===========  ===========
+
+The Miller capacitor could not be drawn as two 106 um squares
+   The kit's deck allows at most 5625 um2 in one MIM (MIM.g), and each of CC1 and CC2 is
+   11236 um2, so the first layout had two MIM.g errors. The layout now draws four units of 75 by
+   74.9 um, 22470 um2 in all against 22472 um2 in the schematic. LVS merges parallel MIMs by
+   area and matches. Magic's generator also stops at 30 um a side, and the script raises its
+   wmax and lmax to 75. The schematic still shows the two large squares, so it cannot be drawn
+   as it stands and should take the four units.
+
+The nulling resistor was no device in LVS
+   Magic writes rppd without EXTBlock (111/0), so the extraction of the GDS found plain poly and
+   LVS reported rppd 0 in the layout against 1 in the schematic. The tech file's EXTBLOCK layer
+   takes mask hints, so the script sets a MASKHINTS_EXTBLOCK property on the top cell, 0.18 um
+   around the resistor's poly, and the GDS needs no post-processing. The property takes its
+   values as separate arguments in the current units. Given as one quoted string it was stored
+   empty, and given in internal units under microns it came out 200 times too large. Magic's
+   rhigh also lacks nSD (7/0), and the NSD layer takes no mask hints, so an rhigh will still
+   need another fix.
+
+Generated cells came out empty on a second run
+   Magic was rerun in a folder that still held the top cell's .mag from the run before, whose
+   generated device cells had never been saved. The load found the old top cell and gave every
+   device an empty cell, so the GDS held no devices. The make rule now empties the cell's
+   folder under build/magic before each run.
+
+The layout plots are made with KLayout
+   Magic's `plot pnm` wrote a blank image in batch mode, with -dnull and with -d NULL alike. `make plots-layout` renders doc/opamp_layout.png and
+   doc/azsw_layout.png with doc/layout_plot.py in KLayout instead, with the kit's layer
+   colours.

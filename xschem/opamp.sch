@@ -4,107 +4,178 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by scripts/opamp_sch.tcl; edit that script, not this file} -400 -620 0 0 0.25 0.25 {}
-T {UMBIC op-amp: two-stage NMOS-input Miller, rppd nulling resistor} -400 -560 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -480 0 0 {name=p1 lab=inp}
-C {iopin.sym} -400 -450 0 0 {name=p2 lab=inn}
-C {iopin.sym} -400 -420 0 0 {name=p3 lab=out}
-C {iopin.sym} -400 -390 0 0 {name=p4 lab=vbn}
-C {iopin.sym} -400 -360 0 0 {name=p5 lab=avdd}
-C {iopin.sym} -400 -330 0 0 {name=p6 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MT1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l1 lab=tail}
-C {lab_pin.sym} -20 400 0 0 {name=l2 lab=vbn}
-C {lab_pin.sym} 20 430 0 0 {name=l3 lab=avss}
-C {lab_pin.sym} 20 400 0 0 {name=l4 lab=avss}
-T {tail, two bias units in parallel for 20 uA} 60 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MT2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 0 {name=l5 lab=tail}
-C {lab_pin.sym} -20 520 0 0 {name=l6 lab=vbn}
-C {lab_pin.sym} 20 550 0 0 {name=l7 lab=avss}
-C {lab_pin.sym} 20 520 0 0 {name=l8 lab=avss}
-T {second tail unit} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1 l=4u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l9 lab=o1}
-C {lab_pin.sym} -20 200 0 0 {name=l10 lab=inp}
-C {lab_pin.sym} 20 230 0 0 {name=l11 lab=tail}
-C {lab_pin.sym} 20 200 0 0 {name=l12 lab=avss}
-T {input pair in weak inversion at 10 uA each;
-1600 um2 so that flicker stays small over the 1 ms window} 60 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M2 l=4u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l13 lab=d2}
-C {lab_pin.sym} 380 200 0 0 {name=l14 lab=inn}
-C {lab_pin.sym} 420 230 0 0 {name=l15 lab=tail}
-C {lab_pin.sym} 420 200 0 0 {name=l16 lab=avss}
-T {matched to M1} 460 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M3 l=8u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l17 lab=d2}
-C {lab_pin.sym} 380 0 0 0 {name=l18 lab=d2}
-C {lab_pin.sym} 420 -30 0 0 {name=l19 lab=avdd}
-C {lab_pin.sym} 420 0 0 0 {name=l20 lab=avdd}
-T {mirror diode, long and strongly inverted
-so its gm and noise stay small} 460 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M4 l=8u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l21 lab=o1}
-C {lab_pin.sym} -20 0 0 0 {name=l22 lab=d2}
-C {lab_pin.sym} 20 -30 0 0 {name=l23 lab=avdd}
-C {lab_pin.sym} 20 0 0 0 {name=l24 lab=avdd}
-T {mirror output, matched to M3} 60 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M6 l=1u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 30 0 0 {name=l25 lab=out}
-C {lab_pin.sym} 780 0 0 0 {name=l26 lab=o1}
-C {lab_pin.sym} 820 -30 0 0 {name=l27 lab=avdd}
-C {lab_pin.sym} 820 0 0 0 {name=l28 lab=avdd}
-T {second stage, 62 uA in moderate inversion
-for gm2 near 0.7 mS} 860 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M71 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=l29 lab=out}
-C {lab_pin.sym} 780 300 0 0 {name=l30 lab=vbn}
-C {lab_pin.sym} 820 330 0 0 {name=l31 lab=avss}
-C {lab_pin.sym} 820 300 0 0 {name=l32 lab=avss}
-T {output sink, six bias units for 60 uA;
-their 0.27 V saturation sets the low end of the swing} 860 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 300 0 0 {name=M72 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 270 0 0 {name=l33 lab=out}
-C {lab_pin.sym} 1080 300 0 0 {name=l34 lab=vbn}
-C {lab_pin.sym} 1120 330 0 0 {name=l35 lab=avss}
-C {lab_pin.sym} 1120 300 0 0 {name=l36 lab=avss}
-T {sink unit} 1160 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 300 0 0 {name=M73 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 0 {name=l37 lab=out}
-C {lab_pin.sym} 1380 300 0 0 {name=l38 lab=vbn}
-C {lab_pin.sym} 1420 330 0 0 {name=l39 lab=avss}
-C {lab_pin.sym} 1420 300 0 0 {name=l40 lab=avss}
-T {sink unit} 1460 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 460 0 0 {name=M74 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 430 0 0 {name=l41 lab=out}
-C {lab_pin.sym} 780 460 0 0 {name=l42 lab=vbn}
-C {lab_pin.sym} 820 490 0 0 {name=l43 lab=avss}
-C {lab_pin.sym} 820 460 0 0 {name=l44 lab=avss}
-T {sink unit} 860 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 460 0 0 {name=M75 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 430 0 0 {name=l45 lab=out}
-C {lab_pin.sym} 1080 460 0 0 {name=l46 lab=vbn}
-C {lab_pin.sym} 1120 490 0 0 {name=l47 lab=avss}
-C {lab_pin.sym} 1120 460 0 0 {name=l48 lab=avss}
-T {sink unit} 1160 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 460 0 0 {name=M76 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 430 0 0 {name=l49 lab=out}
-C {lab_pin.sym} 1380 460 0 0 {name=l50 lab=vbn}
-C {lab_pin.sym} 1420 490 0 0 {name=l51 lab=avss}
-C {lab_pin.sym} 1420 460 0 0 {name=l52 lab=avss}
-T {sink unit} 1460 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -200 0 0 {name=RZ w=0.5e-6 l=6e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -230 0 0 {name=l53 lab=o1}
-C {lab_pin.sym} 1200 -170 0 0 {name=l54 lab=z}
-T {nulling resistor, about 3.2 kOhm against 1/gm2 = 1.4 kOhm;
-the zero it leaves adds lead in the auto-zero loop} 1240 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -40 0 0 {name=CC1 model=cap_cmim w=106e-6 l=106e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -70 0 0 {name=l55 lab=z}
-C {lab_pin.sym} 1200 -10 0 0 {name=l56 lab=out}
-T {Miller cap, two plates for 34 pF; sets GBW near 1 MHz
-with gm1 = 0.23 mS and keeps the wideband noise on VINT low} 1240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -40 0 0 {name=CC2 model=cap_cmim w=106e-6 l=106e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -70 0 0 {name=l57 lab=z}
-C {lab_pin.sym} 1500 -10 0 0 {name=l58 lab=out}
-T {second Cc plate} 1540 -60 0 0 0.2 0.2 {}
+T {UMBIC op-amp, two-stage NMOS-input Miller with an rppd nulling resistor} -500 -560 0 0 0.4 0.4 {}
+T {long and strongly inverted
+to keep the mirror's gm
+and noise small} -440 -320 0 0 0.25 0.25 {}
+T {matched to M3} 480 -300 0 0 0.25 0.25 {}
+T {62 uA in moderate inversion
+for gm2 near 0.7 mS} 1480 -170 0 0 0.25 0.25 {}
+T {about 3.2 kOhm against 1/gm2 = 1.4 kOhm,
+and its zero adds lead in the auto-zero loop} 680 -100 0 0 0.25 0.25 {}
+T {four plates of 75 x 74.9 um, each under the kit's
+5625 um2 limit for one MIM, make 34 pF for a GBW
+near 1 MHz with gm1 = 0.23 mS and low wideband noise on VINT} 900 180 0 0 0.25 0.25 {}
+T {matched to M1} -440 130 0 0 0.25 0.25 {}
+T {weak inversion at 10 uA each, and
+1600 um2 keeps the flicker low
+over the 1 ms window} 460 140 0 0 0.25 0.25 {}
+T {two bias units for a 20 uA tail} 60 480 0 0 0.25 0.25 {}
+T {six bias units sink 60 uA, and their 0.27 V
+saturation sets the bottom of the output swing} 700 480 0 0 0.25 0.25 {}
+N -500 -380 -40 -380 {}
+N -40 -380 0 -380 {}
+N 0 -380 400 -380 {}
+N 400 -380 440 -380 {}
+N 440 -380 1420 -380 {}
+N 1420 -380 1460 -380 {}
+N 0 -310 0 -380 {}
+N 0 -280 -40 -280 {}
+N -40 -280 -40 -380 {}
+N 400 -310 400 -380 {}
+N 400 -280 440 -280 {}
+N 440 -280 440 -380 {}
+N 1420 -150 1420 -380 {}
+N 1420 -120 1460 -120 {}
+N 1460 -120 1460 -380 {}
+N 40 -280 200 -280 {}
+N 200 -280 360 -280 {}
+N 200 -280 200 -200 {}
+N 0 -200 200 -200 {}
+N 0 -250 0 -200 {}
+N 0 -200 0 -60 {}
+N 0 -60 0 70 {}
+N 400 -250 400 -120 {}
+N 400 -120 400 70 {}
+N 400 -120 520 -120 {}
+N 520 -120 640 -120 {}
+N 640 -120 1380 -120 {}
+N 640 -120 640 -70 {}
+N 640 -10 640 20 {}
+N 640 20 640 50 {}
+N 640 20 820 20 {}
+N 820 20 820 50 {}
+N 820 20 1000 20 {}
+N 1000 20 1000 50 {}
+N 1000 20 1180 20 {}
+N 1180 20 1180 50 {}
+N 640 110 640 140 {}
+N 820 110 820 140 {}
+N 1000 110 1000 140 {}
+N 1180 110 1180 140 {}
+N 640 140 820 140 {}
+N 820 140 1000 140 {}
+N 1000 140 1180 140 {}
+N 1180 140 1420 140 {}
+N 1420 -90 1420 0 {}
+N 1420 0 1420 140 {}
+N 1420 140 1420 280 {}
+N 1420 280 1420 310 {}
+N 1420 0 2100 0 {}
+N -40 100 -500 100 {}
+N 0 100 130 100 {}
+N 400 100 270 100 {}
+N 440 100 480 100 {}
+N 0 130 0 180 {}
+N 400 130 400 180 {}
+N 0 180 200 180 {}
+N 200 180 400 180 {}
+N 200 180 200 230 {}
+N 200 230 200 280 {}
+N 60 310 60 280 {}
+N 340 310 340 280 {}
+N 60 280 200 280 {}
+N 200 280 340 280 {}
+N 20 340 -500 340 {}
+N 60 340 90 340 {}
+N 90 340 90 460 {}
+N 60 370 60 460 {}
+N 340 340 310 340 {}
+N 310 340 310 460 {}
+N 340 370 340 460 {}
+N 380 340 530 340 {}
+N 530 340 680 340 {}
+N 720 310 720 280 {}
+N 940 310 940 280 {}
+N 1200 310 1200 280 {}
+N 1660 310 1660 280 {}
+N 1880 310 1880 280 {}
+N 720 280 940 280 {}
+N 940 280 1200 280 {}
+N 1200 280 1420 280 {}
+N 1420 280 1660 280 {}
+N 1660 280 1880 280 {}
+N 720 340 750 340 {}
+N 750 340 750 460 {}
+N 940 340 910 340 {}
+N 910 340 910 460 {}
+N 1200 340 1230 340 {}
+N 1230 340 1230 460 {}
+N 1420 340 1390 340 {}
+N 1390 340 1390 460 {}
+N 1660 340 1690 340 {}
+N 1690 340 1690 460 {}
+N 1880 340 1850 340 {}
+N 1850 340 1850 460 {}
+N 720 370 720 460 {}
+N 940 370 940 460 {}
+N 1200 370 1200 460 {}
+N 1420 370 1420 460 {}
+N 1660 370 1660 460 {}
+N 1880 370 1880 460 {}
+N 980 340 1070 340 {}
+N 1070 340 1160 340 {}
+N 1460 340 1540 340 {}
+N 1540 340 1620 340 {}
+N 1920 340 1960 340 {}
+N -500 460 60 460 {}
+N 60 460 90 460 {}
+N 90 460 310 460 {}
+N 310 460 340 460 {}
+N 340 460 720 460 {}
+N 720 460 750 460 {}
+N 750 460 910 460 {}
+N 910 460 940 460 {}
+N 940 460 1200 460 {}
+N 1200 460 1230 460 {}
+N 1230 460 1390 460 {}
+N 1390 460 1420 460 {}
+N 1420 460 1660 460 {}
+N 1660 460 1690 460 {}
+N 1690 460 1850 460 {}
+N 1850 460 1880 460 {}
+C {iopin.sym} -500 40 2 0 {name=p1 lab=inp}
+C {iopin.sym} -500 100 2 0 {name=p2 lab=inn}
+C {iopin.sym} 2100 0 0 0 {name=p3 lab=out}
+C {iopin.sym} -500 340 2 0 {name=p4 lab=vbn}
+C {iopin.sym} -500 -380 2 0 {name=p5 lab=avdd}
+C {iopin.sym} -500 460 2 0 {name=p6 lab=avss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -280 0 1 {name=M3 l=8u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -280 0 0 {name=M4 l=8u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 100 0 0 {name=M2 l=4u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 100 0 1 {name=M1 l=4u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 340 0 0 {name=MT1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 340 0 1 {name=MT2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -120 0 0 {name=M6 l=1u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 640 -40 0 0 {name=RZ w=0.5e-6 l=6e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 640 80 0 0 {name=CC1 model=cap_cmim w=75e-6 l=74.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 820 80 0 0 {name=CC2 model=cap_cmim w=75e-6 l=74.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 80 0 0 {name=CC3 model=cap_cmim w=75e-6 l=74.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1180 80 0 0 {name=CC4 model=cap_cmim w=75e-6 l=74.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 340 0 0 {name=M71 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 340 0 1 {name=M72 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 340 0 0 {name=M73 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 340 0 1 {name=M74 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 340 0 0 {name=M75 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 340 0 1 {name=M76 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 130 100 2 0 {name=l1 lab=avss}
+C {lab_pin.sym} 270 100 0 0 {name=l2 lab=avss}
+C {lab_pin.sym} 480 100 2 0 {name=l3 lab=inp}
+C {lab_pin.sym} 530 340 0 0 {name=l4 lab=vbn}
+C {lab_pin.sym} 1070 340 0 0 {name=l5 lab=vbn}
+C {lab_pin.sym} 1540 340 0 0 {name=l6 lab=vbn}
+C {lab_pin.sym} 1960 340 2 0 {name=l7 lab=vbn}
+C {lab_wire.sym} 0 -60 0 0 {name=l8 lab=d2}
+C {lab_wire.sym} 520 -120 0 0 {name=l9 lab=o1}
+C {lab_wire.sym} 200 230 0 0 {name=l10 lab=tail}
+C {lab_wire.sym} 820 20 0 0 {name=l11 lab=z}

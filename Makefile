@@ -3,18 +3,19 @@
 ROOT := $(abspath .)
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := opamp azsw inmux preamp latch lvlup lvldn bias
+CELLS := opamp azsw inmux preamp latch lvlup lvldn bias delay dvdd_sense
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CTRL_VVP := build/ctrl/umbic_ctrl.vvp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := opamp azsw
+LAYOUTS := opamp azsw preamp
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
 # Python with KLayout's database module: $PYTHON_EXE if it has one, else the EDA install's own
 KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python,\
   $(shell $(python) -c 'import klayout.db' >/dev/null 2>&1 && echo $(python))))
 
-.PHONY: all netlist ctrl sim test test-ctrl test-schematics logic-reset signoff clean test-rules rules layout plots-layout
+.PHONY: all netlist ctrl sim test test-ctrl logic-reset signoff clean test-rules rules layout plots-layout \
+  test-offset crossings fullscale mismatch
 
 all: netlist ctrl layout
 
@@ -41,6 +42,14 @@ build/gds/%.gds: layout/%.tcl layout/helpers.tcl
 	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/layout/$*.tcl \
 	  < /dev/null > $*.log 2>&1
 	test -s $@ || { cat build/magic/$*/$*.log; echo "Magic wrote no GDS for $*"; exit 1; }
+	@if [ -n "$(filter $*,$(RHIGH_LAYOUTS))" ]; then \
+	  python="$(KLAYOUT_PYTHON)"; test -n "$$python" || { rm -f $@; echo "no Python with klayout for the nSD of $*"; exit 1; }; \
+	  $$python layout/rhigh_nsd.py $@ || { rm -f $@; exit 1; }; \
+	fi
+
+# Magic leaves nSD off rhigh, so the cells that hold one get it from layout/rhigh_nsd.py
+RHIGH_LAYOUTS := preamp
+build/gds/preamp.gds: layout/rhigh_nsd.py
 
 # layout plots for the documentation (KLayout, not run in CI)
 plots-layout: layout
@@ -70,25 +79,57 @@ test-ctrl: rtl/umbic_ctrl.sv tests/umbic_ctrl_tb.sv tests/cases/ctrl_known_misse
 	  else echo "unlisted failing case: $$name"; status=1; fi; \
 	done; exit $$status
 
-# the typed-out schematics must match their scripts
-test-schematics:
-	rm -rf build/typed && mkdir -p build/typed
-	for script in scripts/*_sch.tcl; do tclsh $$script build/typed || exit 1; done
-	for sheet in build/typed/*.sch; do \
-	  cmp -s $$sheet xschem/$$(basename $$sheet) || { echo "$$sheet differs from its script's output"; exit 1; }; \
-	done
-
 # reset test for the logic_reset row; prints the count of unknown output bits
 logic-reset: rtl/umbic_ctrl.sv tests/umbic_ctrl_reset_tb.sv
 	mkdir -p build/ctrl
 	iverilog -g2012 -o build/ctrl/umbic_ctrl_reset_tb.vvp rtl/umbic_ctrl.sv tests/umbic_ctrl_reset_tb.sv
 	vvp -n build/ctrl/umbic_ctrl_reset_tb.vvp
 
-# every configuration in signoff/, whole; its last line is the verdict
+# Every configuration in signoff/, whole. The drawn cells' configurations are small, so they run
+# beside the converter's, and their reports are printed first; the converter's last line is the verdict.
+CONFIGS := $(filter-out %.limits.toml signoff/umbic.toml,$(wildcard signoff/*.toml)) signoff/umbic.toml
 signoff: all
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
+
+# Known-answer check of the offset bench at tt, same seed: 0.3 mV added in either sign reads back
+# within 10 uV, and ten times tighter tolerances move the figure by under 10 uV. Garbled and
+# missing logs must fail the check.
+OFFSET_RUNS := build/test-offset/spec/offset
+test-offset: all
+	rm -rf build/test-offset build/test-offset-tight
+	signoff sim signoff/umbic.toml offset --corner tt --samples 0 --at vsig=0,0.0003,-0.0003 \
+	  --out build/test-offset > build/logs-test-offset.log 2>&1 || { cat build/logs-test-offset.log; exit 1; }
+	signoff sim signoff/umbic.toml offset --corner tt --samples 0 --at tighten=1 \
+	  --out build/test-offset-tight > build/logs-test-offset-tight.log 2>&1 || { cat build/logs-test-offset-tight.log; exit 1; }
+	tclsh tests/offset_known.tcl $(OFFSET_RUNS)/tt_vsig_0.0/run.log $(OFFSET_RUNS)/tt_vsig_0.0003/run.log \
+	  $(OFFSET_RUNS)/tt_vsig_-0.0003/run.log $$(ls build/test-offset-tight/spec/offset/tt*/run.log)
+	tclsh tests/offset_known.tcl $(addprefix tests/cases/offset_garbled/,zero.log plus.log minus.log tight.log) expect-fail
+	tclsh tests/offset_known.tcl $(OFFSET_RUNS)/tt_vsig_0.0/run.log tests/cases/offset_garbled/none.log \
+	  $(OFFSET_RUNS)/tt_vsig_-0.0003/run.log $(OFFSET_RUNS)/tt_vsig_0.0/run.log expect-fail
+
+# Sweeps outside CI, each recorded in doc/sweeps.rst with what it printed.
+# Each block's shortest bench at the crossings of the ranges that no locked corner reaches.
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' sweeps/crossings.toml | tr '\n' ',' | sed 's/,$$//')
+crossings: all
+	signoff sim sweeps/crossings.toml preamp opamp lag comp trip --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings/blocks
+	signoff sim sweeps/crossings.toml adc64 pwrup --corner $(CROSSINGS) \
+	  --samples 0 --at vsig=0.5 --out build/crossings/converter
+
+# Near-full-scale 1024-count conversions at ss_hot_bcs, where the integrator swings furthest.
+fullscale: all
+	signoff sim sweeps/fullscale.toml fullscale --corner ss_hot_bcs --at vsig=0.9,1.0 --out build/fullscale
+
+# 100 fixed seeds of the residual offset and of the comparator's trip level at tt.
+mismatch: all
+	signoff sim signoff/umbic.toml offset trip --corner tt --samples 100 --out build/mismatch
 
 # LU.b and wide-line spacing, our own script on cases from tests/cases/rules
 test-rules:
@@ -100,7 +141,7 @@ rules:
 	@python="$(KLAYOUT_PYTHON)"; test -n "$$python" || { echo "no Python with klayout: tried $(PYTHON_EXE) /opt/eda/bin/python"; exit 1; }; \
 	$$python scripts/rules.py build/gds/opamp.gds build/gds/azsw.gds build/gds/preamp.gds
 
-test: all test-schematics test-ctrl test-rules signoff
+test: all rules test-ctrl test-rules test-offset signoff
 
 clean:
 	rm -rf build

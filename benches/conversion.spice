@@ -5,8 +5,9 @@
 
 .option method=gear reltol=1e-4
 .control
-save vavdd#branch v(eoc) v(ovr) v(unr) v(dvdd) v(code9) v(code8) v(code7) v(code6) v(code5)
-+ v(code4) v(code3) v(code2) v(code1) v(code0) v(drive) v(vcm_s)
+save vavdd#branch v(vin) v(eoc) v(ovr) v(unr) v(dvdd) v(code9) v(code8) v(code7) v(code6) v(code5)
++ v(code4) v(code3) v(code2) v(code1) v(code0) v(drive) v(vcm_s) v(avdd) v(rst_n) v(xdut.vint)
++ v(xdut.strobe_l) v(xdut.xcmp.latp) v(xdut.xcmp.latn)
 
 tran 20n $&tstop
 
@@ -43,8 +44,39 @@ let flag_ovr = fovr gt half
 let flag_unr = funr gt half
 
 * AVDD current over the whole conversion, bias input included
-meas tran iavg avg vavdd#branch from=2.25u to=teoc
+let t_start = 0
+meas tran t_start when v(rst_n)=0.5 rise=1
+if t_start = 0
+  echo "error: reset release not found"
+  quit 1
+end
+meas tran iavg avg vavdd#branch from=t_start to=teoc
 let iavdd_ua = -iavg * 1e6
+
+* Where the comparator's input crossed, in counts against a rounding converter. The latch-side
+* Coos difference is read just before each strobe edge, where the last kick has settled, and the
+* crossing is interpolated between the strobe that tripped and the one before it. Strobe 1 is the
+* one in the last INT clock, so strobe code + 2 belongs to DE clock code.
+let stb_rel = v(xdut.strobe_l) - v(avdd) / 2
+let coos_diff = v(xdut.xcmp.latp) - v(xdut.xcmp.latn)
+let t_hit = 0
+let t_prev = 0
+let n_hit = code + 2
+let n_prev = code + 1
+meas tran t_hit when stb_rel=0 rise=n_hit
+meas tran t_prev when stb_rel=0 rise=n_prev
+if t_hit = 0 | t_prev = 0 | flag_ovr | flag_unr
+  echo "note: no crossing figure for this conversion (over or under range, or a strobe edge missing)"
+else
+  meas tran d_hit find coos_diff at=t_hit-5n
+  meas tran d_prev find coos_diff at=t_prev-5n
+  let crossing = code - d_hit / (d_hit - d_prev)
+  let xfer_cnt = crossing - (ideal - 0.5)
+  echo "xfer_cnt = $&xfer_cnt"
+end
+
+* lowest VINT, against the op-amp's output floor near 0.25 V
+meas tran vint_low min v(xdut.vint) from=t_start to=teoc
 
 echo "code = $&code"
 echo "ideal = $&ideal"
@@ -52,4 +84,5 @@ echo "ovr = $&flag_ovr"
 echo "unr = $&flag_unr"
 echo "code_err = $&code_err"
 echo "iavdd_ua = $&iavdd_ua"
+echo "vint_low_v = $&vint_low"
 .endc

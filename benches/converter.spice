@@ -3,9 +3,13 @@
 .include $ROOT/spice/umbic.spice
 .include $ROOT/benches/isfet.spice
 
-* supplies
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* supplies; a power-up deck ramps AVDD over avdd_rise, holds DVDD at 0 until dvdd_on and can
+* drop it again at dvdd_off, and the logic's clock and reset then start t_logic later
+.param avdd_rise=0 dvdd_on=0 dvdd_off=1
+.param t_logic={dvdd_on > 0 ? dvdd_on + 5u : 0}
+vavdd avdd 0 pwl(0 {avdd_rise > 0 ? 0 : vdd} {avdd_rise + 1n} {vdd})
+vdvdd dvdd 0 pwl(0 {dvdd_on > 0 ? 0 : dvdd} {dvdd_on + 1n} {dvdd_on > 0 ? 0 : dvdd} {dvdd_on + 2u} {dvdd}
++ {dvdd_off} {dvdd} {dvdd_off + 2u} 0)
 
 * references, each through 1 kOhm
 vcmsource vcm_s 0 {vdd/2}
@@ -23,9 +27,9 @@ vsig drive vcm_s pwl(0 {vsig} {tstep} {vsig} {tstep+0.1u} {vsig+vstep})
 xisfet vin drive isfet
 
 * 1 MHz clock, reset released between edges, LEN from long_mode
-vclk clk_s 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+vclk clk_s 0 pulse(0 {dvdd} {t_logic + 0.5u} 5n 5n 495n 1u)
 rclk clk_s clk 1k
-vrst rst_s 0 pwl(0 0 2.25u 0 2.255u {dvdd})
+vrst rst_s 0 pwl(0 0 {t_logic + 2.25u} 0 {t_logic + 2.255u} {dvdd})
 rrst rst_s rst_n 1k
 vlen len_s 0 {long_mode*dvdd}
 rlen len_s len 1k

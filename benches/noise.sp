@@ -31,6 +31,11 @@ XSW n x vint vcm low high low high avdd 0 azsw
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
+* estimated wire loads of N, X and VINT, as in the integrator
+CWN n 0 15f
+CWX x 0 5f
+CWV vint 0 15f
+
 * comparator preamp as the load, its coupling capacitors to ground
 XPRE vint vcm preout preoutb vbn avdd 0 preamp
 XCOOSa preout 0 cap_cmim w=37e-6 l=37e-6 m=1
@@ -106,33 +111,24 @@ let rint = rint + onoise_n.xrint.xr10.nr1^2
 let density = weight*rint*refer
 let vn2_rint = mean((density[0,points-2] + density[1,points-1])*(upper - lower)/2)*(points - 1)
 
-let amp = onoise_n.xoa.xm1.nsg13_hv_nmos^2 + onoise_n.xoa.xm2.nsg13_hv_nmos^2
-let amp = amp + onoise_n.xoa.xm3.nsg13_hv_pmos^2 + onoise_n.xoa.xm4.nsg13_hv_pmos^2
-let amp = amp + onoise_n.xoa.xm6.nsg13_hv_pmos^2 + onoise_n.xoa.xmt1.nsg13_hv_nmos^2 + onoise_n.xoa.xmt2.nsg13_hv_nmos^2
-let amp = amp + onoise_n.xoa.xm71.nsg13_hv_nmos^2 + onoise_n.xoa.xm72.nsg13_hv_nmos^2 + onoise_n.xoa.xm73.nsg13_hv_nmos^2
-let amp = amp + onoise_n.xoa.xm74.nsg13_hv_nmos^2 + onoise_n.xoa.xm75.nsg13_hv_nmos^2 + onoise_n.xoa.xm76.nsg13_hv_nmos^2
-let amp = amp + onoise_n.xoa.xrz.nr1^2
-let density = weight*amp*refer
-let vn2_amp = mean((density[0,points-2] + density[1,points-1])*(upper - lower)/2)*(points - 1)
-
+* The op-amp may be an extracted netlist, whose devices carry no stable names, so its share is
+* taken with the switches, Cff and the source as the rest.
 let vn2_ktc = 1.380649e-23*$kelvin/$caz
-let vn2_other = vn2_total - vn2_rint - vn2_amp
-if vn2_total <= 0 | vn2_rint <= 0 | vn2_amp <= 0 | vn2_other < 0
+let vn2_rest = vn2_total - vn2_rint
+if vn2_total <= 0 | vn2_rint <= 0 | vn2_rest <= 0
   echo "error: a noise share is negative, check the switches in .noise"
   quit 1
 end
 
 let vn_est_uv = sqrt(vn2_total + vn2_ktc)*1e6
 let rint_uv = sqrt(vn2_rint)*1e6
-let opamp_uv = sqrt(vn2_amp)*1e6
-let other_uv = sqrt(vn2_other)*1e6
+let rest_uv = sqrt(vn2_rest)*1e6
 let ktc_uv = sqrt(vn2_ktc)*1e6
 let caz_pf = $caz*1e12
 echo "vn_est_uv = $&vn_est_uv"
 echo "note: vn_est_uv is an estimate from .noise of the INT phase, window-weighted, with kT/C of CAZ added"
 echo "rint_uv = $&rint_uv"
-echo "opamp_uv = $&opamp_uv"
-echo "other_uv = $&other_uv"
+echo "rest_uv = $&rest_uv"
 echo "ktc_uv = $&ktc_uv"
 echo "caz_pf = $&caz_pf"
 quit 0

@@ -9,10 +9,17 @@ UMBIC residual offset after auto-zero
 .param vknown=0.25
 .param vsig=0 long_mode=0 vstep={vknown} tstep=140u
 
-* The drift at 2 mV of offset is only 85 uV, so the tolerances are tight.
-.option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
+* The drift at 2 mV of offset is only 85 uV, and 0.1 uV of it is 94 fA into Cint over the
+* window, so the tolerances are tight. tighten=1 divides them by ten more, for the check that
+* the figure has converged.
+.param tighten=0
+.csparam tighten={tighten}
+.option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
 .control
-save v(xdut.vint) v(xdut.s_cm) v(xdut.s_in) v(xdut.azn_h) v(xdut.azx_h) v(xdut.oos_h)
+if tighten > 0
+  option reltol=1e-6 vntol=1e-8 abstol=1e-15
+end
+save v(xdut.vint) v(xdut.xint.n) v(xdut.s_cm) v(xdut.s_in) v(xdut.azn_h) v(xdut.azx_h) v(xdut.oos_h)
 + v(dvdd) v(avdd) v(drive) v(vcm_s)
 tran 20n 270u
 
@@ -47,11 +54,14 @@ if t_oos = 0
   quit 1
 end
 
-* VINT 20 ns before the mux leaves VCM and before INT ends, so at the same clock phase
-meas tran v_start1 find v(xdut.vint) at=t_leave1-20n
-meas tran v_end1 find v(xdut.vint) at=t_end1-20n
-meas tran v_start2 find v(xdut.vint) at=t_leave2-20n
-meas tran v_end2 find v(xdut.vint) at=t_end2-20n
+* The voltage across Cint, 20 ns before the mux leaves VCM and before INT ends, so at the same
+* clock phase. meas keeps about seven digits, so it reads this small difference rather than VINT
+* itself, which near 1.65 V would resolve only 1 uV of drift.
+let across = v(xdut.vint) - v(xdut.xint.n)
+meas tran v_start1 find across at=t_leave1-20n
+meas tran v_end1 find across at=t_end1-20n
+meas tran v_start2 find across at=t_leave2-20n
+meas tran v_end2 find across at=t_end2-20n
 let input_wave = v(drive) - v(vcm_s)
 meas tran input2 find input_wave at=t_end2-20n
 let drift_zero = v_end1 - v_start1

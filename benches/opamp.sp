@@ -63,6 +63,14 @@ XPRE2 vint2 vcm2 preout2 preoutb2 vbn2 avdd 0 preamp
 XCOOS2a preout2 0 cap_cmim w=37e-6 l=37e-6 m=1
 XCOOS2b preoutb2 0 cap_cmim w=37e-6 l=37e-6 m=1
 
+* estimated wire loads of N, X and VINT, as in the integrator
+CWN1 n1 0 15f
+CWX1 x1 0 5f
+CWV1 vint1 0 15f
+CWN2 n2 0 15f
+CWX2 x2 0 5f
+CWV2 vint2 0 15f
+
 * loop breaks at the op-amp outputs, voltage and current injection (Middlebrook)
 Vinj1 vint1 out1 dc 0 ac 1
 Iinj1 0 vint1 dc 0 ac 0

@@ -7,7 +7,7 @@ UMBIC comparator trip level against VINT0
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/comparator.spice
 
-.param vcm={vdd/2} tstep=100m
+.param vcm={vdd/2} tstep=100m tslow=12m
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -22,9 +22,10 @@ ibias avdd ibias 10u
 rbias avdd ibias 10meg
 xbias ibias vbn vb avdd 0 bias
 
-* U as the mux would drive it: VCM through AZ, 100 mV above for 60 us (VINT falls about 4 mV),
-* then 100 mV below, so that VINT crosses VINT0 about 60 us later at 67 uV per strobe
-vu us 0 pwl(0 {vcm} 64u {vcm} 64.005u {vcm+tstep} 124u {vcm+tstep} 124.005u {vcm-tstep})
+* U as the mux would drive it: VCM through AZ, 100 mV above for 9 us, so that VINT falls about
+* 0.6 mV (1 mV with the fast passives at 85 C), then 12 mV below, so that VINT climbs back through
+* VINT0 at 8 uV per strobe at tt and at most 14 uV at any corner
+vu us 0 pwl(0 {vcm} 64u {vcm} 64.005u {vcm+tstep} 73u {vcm+tstep} 73.005u {vcm-tslow})
 ru us u 3k
 
 * auto-zero phases at AVDD with 5 ns edges: S_azn opens at 61 us, S_azx at 62, S_oos at 63
@@ -45,15 +46,22 @@ cdecision decision 0 20f
 
 .option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 .control
-save v(vint) v(decision) v(dvdd)
-tran 20n 250u
+save v(vint) v(vcm_s) v(decision) v(dvdd)
+tran 20n 200u
 
-meas tran vint0 find v(vint) at=63.98u
+* VINT against the VCM source, so that meas's seven digits resolve well under 1 uV
+let vrel = v(vint) - v(vcm_s)
+meas tran vint0 find vrel at=63.98u
 
 * a failed measure keeps its old value, so start from none
 let t_trip = 0
 let decision_rel = v(decision) - v(dvdd) / 2
-meas tran t_trip when decision_rel=0 rise=1 from=124.5u
+meas tran before_ramp find decision_rel at=73.4u
+if before_ramp > 0
+  echo "error: the comparator read 1 before the slow ramp, so the trip level lies below the ramp's start"
+  quit 1
+end
+meas tran t_trip when decision_rel=0 rise=1 from=73.5u
 if t_trip = 0
   echo "error: the comparator did not trip"
   quit 1
@@ -61,8 +69,8 @@ end
 
 * the strobe that made the decision, and the step between strobes
 let t_strobe = floor((t_trip - 0.5u) * 1e6) * 1e-6 + 0.5u
-meas tran vint_strobe find v(vint) at=t_strobe
-meas tran vint_before find v(vint) at=t_strobe-1u
+meas tran vint_strobe find vrel at=t_strobe
+meas tran vint_before find vrel at=t_strobe-1u
 let step_uv = (vint_strobe - vint_before) * 1e6
 let trip_mv = (vint_strobe - vint0) * 1e3 - step_uv / 2e3
 echo "step_uv = $&step_uv"

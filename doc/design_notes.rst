@@ -108,6 +108,31 @@ Auto-zero loop phase margin               62.1 deg     62.7 deg
 Residual offset (offset bench)            -0.214 mV    -0.166 mV
 ========================================  ===========  ===========
 
+The comparator preamp is drawn the same way by layout/preamp.tcl. Its input pair is two rows of
+eight fingers with a dummy at each end, read ABBA and BAAB, where A is XM1 and B is XM2, so the
+pair has one centroid in both directions. The tail XM3 is one row of 16 fingers with end dummies,
+and RB and the diode XM9 sit right beside it in the same tie ring. The loads XR1 and XR2 are
+straight 165 um rhigh strips, side by side and the same way up, between two dummy strips whose
+ends are tied to avss, inside a substrate ring of their own. The cell passes DRC, LVS and
+extraction in its own sign-off configuration, where the gain of the preamp alone at zero input,
+extracted, is the following at its five corners (10 uA diode bias, no mismatch run).
+
+==========  =========
+Corner      Gain
+==========  =========
+tt          27.98
+ss_hot      26.19
+ss_cold     31.47
+ss_hot_bcs  21.06
+ff_cold     26.93
+==========  =========
+
+With the preamp extracted in the converter configuration, the preamp bench at tt gives a gain of
+28.164 and a gain of 27.71 with 16 mV held at the input, the same as on the schematic, because
+the bench is a DC sweep and the extraction adds only capacitance. The comp bench at tt gives a
+decision time of 1.52 ns and a trip level of 0.018 mV with the preamp extracted and on the
+schematic alike. No other converter bench has been rerun on the preamp's extraction.
+
 The Miller capacitor could not be drawn as two 106 um squares
    The kit's deck allows at most 5625 um2 in one MIM (MIM.g), and each of CC1 and CC2 is
    11236 um2, so the first layout had two MIM.g errors. The layout now draws four units of 75 by
@@ -136,3 +161,15 @@ The layout plots are made with KLayout
    Magic's `plot pnm` wrote a blank image in batch mode, with -dnull and with -d NULL alike. `make plots-layout` renders doc/opamp_layout.png and
    doc/azsw_layout.png with doc/layout_plot.py in KLayout instead, with the kit's layer
    colours.
+
+The rhigh loads read back as rppd in LVS
+   Magic wrote rhigh with pSD but without nSD (7/0) and EXTBlock (111/0), and it reads a
+   poly resistor under pSD, EXTBlock and SalBlock without nSD back as rppd. With EXTBlock set by
+   mask hints but no nSD, LVS reported rhigh 0 in the layout against 3 in the schematic and
+   rppd 3 against 0. The tech file does derive both layers from the resistor, each with a
+   bloat-all, but Magic (8.3.629 here) leaves the resistor's tiles marked after the first bloat-all of a
+   cell, so only pSD comes out. A second `gds write` in the same session even loses pSD, so
+   the scripts write the GDS once. EXTBlock takes mask hints and comes from draw::extblock as
+   for rppd. NSD takes none, so `make layout` runs layout/rhigh_nsd.py on the preamp's GDS,
+   which adds nSD to every rhigh cell as the resistor's poly grown by 0.18 um, the tech file's
+   own rule. The DRC deck passes the layout with or without nSD, so only LVS shows the fault.

@@ -108,3 +108,155 @@ Second review of the plan
        samples at tt) hold the trip level minus VINT0 to 0.2 mV, from the trip bench, which
        runs the real integrator and comparator through one auto-zero. At tt it read -0.016 mV,
        and the ten samples read -0.149 to 0.051 mV (signoff sim, trip bench, schematic).
+
+Review of the first converter on transistors
+--------------------------------------------
+
+The converter that first ran on transistors was run again at crossings of the ranges, on
+mismatch seeds beyond CI's ten, across code transitions and at power-up. The corner
+ss_hot_bcs (ss, 3.0 V, 85 C, bcs passives) joined the locked corners, because two rows failed
+there. The faults below are the ones shown there, and the changes they led to were reviewed
+once more before the circuits changed (next section).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R10
+     - high
+     - Trip level minus VINT0 under mismatch at tt: sd 0.13 mV over seeds 1 to 30, and up to
+       0.29 mV on seeds beyond CI's ten. A latch-alone mismatch run put the StrongARM's own
+       offset at 3.4 mV (sd, 16 seeds), which the preamp divided by only 25.
+     - A static pre-latch stage (192 um2 input devices, gain 5 to 12) between the Coos plates
+       and the StrongARM, which keeps the latch's offset and kick away from the plates. The
+       trip bench now steps VINT by at most 14 uV per strobe (8 uV at tt).
+     - comp_trip at every corner and comp_trip_mc over 30 fixed seeds at tt, each within
+       0.2 mV; `make mismatch` runs 100 seeds.
+   * - R11
+     - high
+     - Preamp gain 14.5 at ss_hot_bcs and 34.3 at ff, 0 C, 3.6 V, wcs, against the project's
+       20 to 35. The gain was a fixed tail current times an rhigh load.
+     - The tail is a degenerated copy of a diode fed from the 10 uA reference, with RB of the
+       loads' own kind, so the gain goes as R_L/RB times a gate-source difference that
+       tracks n Ut. Schematic gain 21.2 (ss_hot_bcs) to 33.5 (ff, 0 C, 3.6 V, wcs).
+     - preamp_gain and preamp_range at every locked corner; the crossing table in
+       the crossing runs document.
+   * - R12
+     - medium
+     - Code k started at k - 0.77 at tt and k - 0.94 at ff_cold. Cff (cmim) moved 10 % with
+       the cap corner while the line's own capacitance did not.
+     - Cff is now an rhigh strip of Rint's width over an N-well, the same capacitance as the
+       line's, and the strobe is delayed by about 0.29 us in a delay cell.
+     - Project rows xfer (every corner) and xfer_low (tt), from the crossing that the
+       conversion decks print; cff_lag at every corner.
+   * - R13
+     - medium
+     - vos_mv took two values over 30 seeds, because meas keeps about seven digits and VINT
+       near 1.65 V was read to 1 uV.
+     - The offset deck reads the voltage across Cint and runs at abstol 1e-14.
+     - `make test-offset`: 0.3 mV added to the zero conversion reads back within 10 uV in
+       either sign, and the zero conversion with every tolerance ten times tighter moves the
+       figure by under 10 uV.
+   * - R14
+     - medium
+     - With AVDD up and DVDD at 0 every mux gate conducted and 59 uA left the ISFET output.
+     - A DVDD sense cell pulls every level shifter's inner node low while DVDD is below about
+       0.5 V, so every switch is open whatever the shifter held before. The controller's
+       outputs in simulation follow the dvdd pin, so unpowered logic reads 0.
+     - Project rows pwrup_iin (current out of VIN while DVDD is 0, after power-up and after
+       DVDD is lost in INT) and pwrup_code (the conversion after power-up), every corner.
+   * - R15
+     - medium
+     - The 1024-count deck stopped at 1110 us, which covers codes up to about 19.
+     - `make fullscale` runs 1024-count conversions at 0.9 and 1.0 V at ss_hot_bcs with a stop
+       time from the code expected and the lowest VINT printed.
+     - The full-scale run, recorded in the sweep results document.
+   * - R16
+     - low
+     - An ss_cold conversion at vsig 0.76032 V stopped with "timestep too small" at 63.5 us.
+     - See the design notes. The converter as changed converts there and at four inputs
+       around it; the numerical cause in the old circuit was not isolated.
+     - Five adc64 runs at ss_cold, recorded in the design notes.
+
+Review of the changed plan
+--------------------------
+
+The changes for R10 to R14 were written up as amendments to the plan and reviewed before the
+circuits changed, by a reviewer who had no part in them and read only the specification, the
+plan and the amendments. The review worked cases by hand and with single-device ngspice runs on
+the kit's models. It found the faults below, and the design carries each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 27 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C-2.1
+     - high
+     - Enlarging the StrongARM's input devices to 384 um2 puts 0.4 to 1.3 pF of gate against
+       the 2 pF Coos, so only 0.6 to 0.8 of the preamp output reaches the latch, and the trip
+       sd at the lowest gain is 0.08 to 0.11 mV.
+     - No larger latch. A static pre-latch stage with small input capacitance follows Coos.
+     - comp_trip_mc over 30 seeds; the latch-alone offset through the stage was 1.0 mV (sd,
+       16 seeds).
+   * - C-2.2
+     - low
+     - With a larger latch the preamp pole would rest on a gate capacitance that changes at
+       every strobe.
+     - The latch input stays small behind the pre-latch stage, and the preamp keeps its matched
+       0.3 pF cmim on each output.
+     - xfer rows, which include the preamp lag.
+   * - C-3.1a
+     - high
+     - An N-well under a Cff strip tied to N leaks into the summing node: 53 pA at 85 C with the
+       kit's deep N-well diode as a stand-in, about 1.15 mV of input, which auto-zero does not
+       remove.
+     - The strip is on N and the well on the branch node, which U feeds through the series
+       resistor. The well's junction is netlisted with the deep N-well diode as a stand-in.
+     - offset and offset_mc at every corner, with the well's diode in the netlist.
+   * - C-3.1b
+     - medium
+     - A Cff branch much faster than the line makes codes 1 to 3 early.
+     - The series resistor was swept with the well's capacitance on the branch node (5.5 MOhm
+       kept). The largest lag or lead from the first strobe on is 0.04 to 0.12 count over seven
+       corners.
+     - cff_lag at every corner, xfer_low at tt with 20, 50 and 80 mV inputs.
+   * - C-3.2
+     - low
+     - A short first inverter in the delay cell draws 7 uA on average, against 1.3 uA budgeted.
+     - The first inverter has 2 um channels. The cell and the bias it shares draw 17.3 uA in a
+       lone run at tt, of which about 3 uA is the cell's.
+     - idd at tt.
+   * - C-4.1
+     - medium
+     - The known-answer check would read the real offset too, and a difference of two runs
+       cancels solver error common to both.
+     - The check is a same-seed difference, and a rerun of the zero conversion with every
+       tolerance ten times tighter must move the figure by under 10 uV.
+     - `make test-offset`.
+   * - C-5.1
+     - medium
+     - A weak 0.3 uA sink cannot overturn a state that the level shifter's cross-coupled PMOS
+       already hold, so a DVDD lost after operation leaves the switches as they were.
+     - A shared DVDD sense cell drives a strong pull-down on every shifter while DVDD is absent.
+     - pwrup_iin, whose deck drops DVDD during INT, where S_in is closed.
+   * - C-5.2
+     - medium
+     - The power-up deck could not put 0 V on the shifters' inputs, because the bridges drive
+       a fixed 1.2 V.
+     - The controller's outputs in simulation are scaled by the dvdd pin's voltage.
+     - pwrup_iin.
+   * - C-1.1
+     - low
+     - The amendment gave 10 uA and 70 mV for the preamp tail; the kit gives 13.5 uA and 92 mV.
+     - Stated from simulation in the preamp sheet.
+     - preamp_gain.

@@ -10,7 +10,11 @@ XPRE inp inn outp outn vbn avdd avss preamp
 XCOOSP outp latp cap_cmim w=36.5e-6 l=36.5e-6 m=1
 XCOOSN outn latn cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
+* estimated wire loads: each Coos plate to the latch, 50 um of Metal2, drawn alike
+CWLP latp avss 2.5f
+CWLN latn avss 2.5f
+
 * latch with S_oos holding latp and latn at vb during AZ
-XLAT latp latn clk oos oos_b vb q avdd avss latch
+XLAT latp latn clk oos oos_b vb vbn q avdd avss latch
 
 .ends comparator

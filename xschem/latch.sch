@@ -11,9 +11,10 @@ C {iopin.sym} -300 -860 0 0 {name=p3 lab=clk}
 C {iopin.sym} -300 -830 0 0 {name=p4 lab=oos}
 C {iopin.sym} -300 -800 0 0 {name=p5 lab=oos_b}
 C {iopin.sym} -300 -770 0 0 {name=p6 lab=vb}
-C {iopin.sym} -300 -740 0 0 {name=p7 lab=q}
-C {iopin.sym} -300 -710 0 0 {name=p8 lab=avdd}
-C {iopin.sym} -300 -680 0 0 {name=p9 lab=avss}
+C {iopin.sym} -300 -740 0 0 {name=p10 lab=vbn}
+C {iopin.sym} -300 -710 0 0 {name=p7 lab=q}
+C {iopin.sym} -300 -680 0 0 {name=p8 lab=avdd}
+C {iopin.sym} -300 -650 0 0 {name=p9 lab=avss}
 T {S_oos} 0 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -600 0 0 {name=MS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=inp}
@@ -109,16 +110,16 @@ T {M3 to M6 cross-coupled pair, short for speed;
 the input pair ahead of them divides their offset} 960 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=M1 l=2u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l49 lab=drainp}
-C {lab_pin.sym} 280 400 0 0 {name=l50 lab=inp}
+C {lab_pin.sym} 280 400 0 0 {name=l50 lab=gp}
 C {lab_pin.sym} 320 430 0 0 {name=l51 lab=tail}
 C {lab_pin.sym} 320 400 0 0 {name=l52 lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M2 l=2u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l53 lab=drainn}
-C {lab_pin.sym} 580 400 0 0 {name=l54 lab=inn}
+C {lab_pin.sym} 580 400 0 0 {name=l54 lab=gn}
 C {lab_pin.sym} 620 430 0 0 {name=l55 lab=tail}
 C {lab_pin.sym} 620 400 0 0 {name=l56 lab=avss}
-T {input pair, 48 um2 each: 1.4 mV sigma of pair offset,
-under 0.2 mV at the preamp input (3 sigma) with a gain of 25} 660 380 0 0 0.2 0.2 {}
+T {input pair, 48 um2 each: about 3.4 mV sigma of offset,
+divided by the pre-latch stage and the preamp} 660 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 600 0 0 {name=M0 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 570 0 0 {name=l57 lab=tail}
 C {lab_pin.sym} 430 600 0 0 {name=l58 lab=clki}
@@ -192,3 +193,32 @@ C {lab_pin.sym} 2220 430 0 0 {name=l107 lab=avss}
 C {lab_pin.sym} 2220 400 0 0 {name=l108 lab=avss}
 T {two equal NOR gates; the PMOS stacks are
 twice as wide to balance the series pair} 2260 180 0 0 0.2 0.2 {}
+T {pre-latch stage} 1200 -720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -450 0 0 {name=MG1 l=2u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -480 0 0 {name=l201 lab=gn}
+C {lab_pin.sym} 1180 -450 0 0 {name=l202 lab=inp}
+C {lab_pin.sym} 1220 -420 0 0 {name=l203 lab=gtail}
+C {lab_pin.sym} 1220 -450 0 0 {name=l204 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -450 0 0 {name=MG2 l=2u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -480 0 0 {name=l205 lab=gp}
+C {lab_pin.sym} 1480 -450 0 0 {name=l206 lab=inn}
+C {lab_pin.sym} 1520 -420 0 0 {name=l207 lab=gtail}
+C {lab_pin.sym} 1520 -450 0 0 {name=l208 lab=avss}
+T {192 um2 each, a static pair near weak inversion:
+about 1 mV sigma at the Coos plates, which the preamp
+divides by 21 or more; the latch behind it by 5 to 12 more} 1560 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1350 -300 0 0 {name=MGT l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 -330 0 0 {name=l209 lab=gtail}
+C {lab_pin.sym} 1330 -300 0 0 {name=l210 lab=vbn}
+C {lab_pin.sym} 1370 -270 0 0 {name=l211 lab=avss}
+C {lab_pin.sym} 1370 -300 0 0 {name=l212 lab=avss}
+T {one bias unit, 10 uA} 1410 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 -650 0 0 {name=RG1 w=1e-6 l=60e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -680 0 0 {name=l213 lab=avdd}
+C {lab_pin.sym} 1200 -620 0 0 {name=l214 lab=gn}
+C {sg13g2_pr/rhigh.sym} 1500 -650 0 0 {name=RG2 w=1e-6 l=60e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -680 0 0 {name=l215 lab=avdd}
+C {lab_pin.sym} 1500 -620 0 0 {name=l216 lab=gp}
+T {about 85 kOhm: gain near 9 at tt, and the latch
+inputs sit 0.4 V below AVDD; it also keeps the
+latch kick off the Coos plates} 1540 -670 0 0 0.2 0.2 {}

@@ -8,9 +8,10 @@ T {UMBIC level-up shifter: DVDD logic to AVDD, true and complement} -300 -440 0 
 C {iopin.sym} -300 -360 0 0 {name=p1 lab=a}
 C {iopin.sym} -300 -330 0 0 {name=p2 lab=q}
 C {iopin.sym} -300 -300 0 0 {name=p3 lab=qb}
-C {iopin.sym} -300 -270 0 0 {name=p4 lab=dvdd}
-C {iopin.sym} -300 -240 0 0 {name=p5 lab=avdd}
-C {iopin.sym} -300 -210 0 0 {name=p6 lab=avss}
+C {iopin.sym} -300 -270 0 0 {name=p4 lab=off}
+C {iopin.sym} -300 -240 0 0 {name=p5 lab=dvdd}
+C {iopin.sym} -300 -210 0 0 {name=p6 lab=avdd}
+C {iopin.sym} -300 -180 0 0 {name=p7 lab=avss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=dvdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
@@ -72,3 +73,11 @@ C {lab_pin.sym} 1320 150 0 0 {name=l40 lab=avss}
 T {8u/4u drivers, one on each side so x and xb
 see the same load; 200 fF in about 2 ns} 980 -140 0 0 0.2 0.2 {}
 T {same as MDP1/MDN1} 1280 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 400 0 0 {name=MOFF l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 370 0 0 {name=l41 lab=x}
+C {lab_pin.sym} 680 400 0 0 {name=l42 lab=off}
+C {lab_pin.sym} 720 430 0 0 {name=l43 lab=avss}
+C {lab_pin.sym} 720 400 0 0 {name=l44 lab=avss}
+T {off pulls x low while DVDD is absent, so q is low and every
+switch is open whatever state the latch held; it is
+stronger than MP2 and draws nothing while DVDD is up} 760 360 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python,
   $(shell $(python) -c 'import klayout.db' >/dev/null 2>&1 && echo $(python))))
 
 .PHONY: all netlist ctrl sim test test-ctrl logic-reset signoff clean test-rules rules layout plots-layout \
-  test-offset crossings fullscale mismatch
+  test-offset offset-convergence crossings fullscale mismatch
 
 all: netlist ctrl layout
 
@@ -98,21 +98,26 @@ signoff: all
 	for config in $(CONFIGS); do cat build/logs/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status
 
-# Known-answer check of the offset bench at tt, same seed: 0.3 mV added in either sign reads back
-# within 10 uV, and ten times tighter tolerances move the figure by under 10 uV. Garbled and
-# missing logs must fail the check.
+# Known-answer check of the offset bench at tt, same seed: 0.3 mV added in either sign must read
+# back within 10 uV. Garbled and missing logs must fail the check.
 OFFSET_RUNS := build/test-offset/spec/offset
+OFFSET_LOGS := $(OFFSET_RUNS)/tt_vsig_0.0/run.log $(OFFSET_RUNS)/tt_vsig_0.0003/run.log $(OFFSET_RUNS)/tt_vsig_-0.0003/run.log
 test-offset: all
-	rm -rf build/test-offset build/test-offset-tight
+	rm -rf build/test-offset
 	signoff sim signoff/umbic.toml offset --corner tt --samples 0 --at vsig=0,0.0003,-0.0003 \
-	  --out build/test-offset > build/logs-test-offset.log 2>&1 || { cat build/logs-test-offset.log; exit 1; }
-	signoff sim signoff/umbic.toml offset --corner tt --samples 0 --at tighten=1 \
-	  --out build/test-offset-tight > build/logs-test-offset-tight.log 2>&1 || { cat build/logs-test-offset-tight.log; exit 1; }
-	tclsh tests/offset_known.tcl $(OFFSET_RUNS)/tt_vsig_0.0/run.log $(OFFSET_RUNS)/tt_vsig_0.0003/run.log \
-	  $(OFFSET_RUNS)/tt_vsig_-0.0003/run.log $$(ls build/test-offset-tight/spec/offset/tt*/run.log)
+	  --out build/test-offset > build/test-offset.log 2>&1 || { cat build/test-offset.log; exit 1; }
+	tclsh tests/offset_known.tcl $(OFFSET_LOGS) -
 	tclsh tests/offset_known.tcl $(addprefix tests/cases/offset_garbled/,zero.log plus.log minus.log tight.log) expect-fail
 	tclsh tests/offset_known.tcl $(OFFSET_RUNS)/tt_vsig_0.0/run.log tests/cases/offset_garbled/none.log \
-	  $(OFFSET_RUNS)/tt_vsig_-0.0003/run.log $(OFFSET_RUNS)/tt_vsig_0.0/run.log expect-fail
+	  $(OFFSET_RUNS)/tt_vsig_-0.0003/run.log - expect-fail
+
+# The same with the zero conversion rerun at tolerances ten times tighter, which must move the
+# figure by under 10 uV. Outside CI: the tight run takes about 20 minutes.
+offset-convergence: test-offset
+	rm -rf build/offset-tight
+	signoff sim signoff/umbic.toml offset --corner tt --samples 0 --at tighten=1 \
+	  --out build/offset-tight > build/offset-tight.log 2>&1 || { cat build/offset-tight.log; exit 1; }
+	tclsh tests/offset_known.tcl $(OFFSET_LOGS) $$(ls build/offset-tight/spec/offset/tt*/run.log)
 
 # Sweeps outside CI, each recorded in doc/sweeps.rst with what it printed.
 # Each block's shortest bench at the crossings of the ranges that no locked corner reaches.

@@ -13,7 +13,9 @@ tran 20n $&tstop
 
 * a failed measure keeps its old value, so start from none
 let teoc = 0
-let eoc_rel = v(eoc) - v(dvdd) / 2
+* half of DVDD's top level, since a power-up deck starts DVDD at 0
+meas tran dvdd_top max v(dvdd)
+let eoc_rel = v(eoc) - dvdd_top / 2
 meas tran teoc when eoc_rel=0 rise=1
 if teoc < 100u
   echo "error: no end of conversion"
@@ -63,8 +65,8 @@ let t_hit = 0
 let t_prev = 0
 let n_hit = code + 2
 let n_prev = code + 1
-meas tran t_hit when stb_rel=0 rise=n_hit
-meas tran t_prev when stb_rel=0 rise=n_prev
+meas tran t_hit when stb_rel=0 rise=n_hit from=t_start
+meas tran t_prev when stb_rel=0 rise=n_prev from=t_start
 if t_hit = 0 | t_prev = 0 | flag_ovr | flag_unr
   echo "note: no crossing figure for this conversion (over or under range, or a strobe edge missing)"
 else

@@ -25,19 +25,20 @@ xbias ibias vbn vb avdd 0 bias
 * U as the mux would drive it: VCM through AZ, 100 mV above for 9 us, so that VINT falls about
 * 0.6 mV (1 mV with the fast passives at 85 C), then 12 mV below, so that VINT climbs back through
 * VINT0 at 8 uV per strobe at tt and at most 14 uV at any corner
-vu us 0 pwl(0 {vcm} 64u {vcm} 64.005u {vcm+tstep} 73u {vcm+tstep} 73.005u {vcm-tslow})
+vu us 0 pwl(0 {vcm} 9u {vcm} 9.005u {vcm+tstep} 18u {vcm+tstep} 18.005u {vcm-tslow})
 ru us u 3k
 
-* auto-zero phases at AVDD with 5 ns edges: S_azn opens at 61 us, S_azx at 62, S_oos at 63
-vazn azn 0 pwl(0 {vdd} 61u {vdd} 61.005u 0)
-vaznb azn_b 0 pwl(0 0 61u 0 61.005u {vdd})
-vazx azx 0 pwl(0 {vdd} 62u {vdd} 62.005u 0)
-vazxb azx_b 0 pwl(0 0 62u 0 62.005u {vdd})
-voos oos 0 pwl(0 {vdd} 63u {vdd} 63.005u 0)
-voosb oos_b 0 pwl(0 0 63u 0 63.005u {vdd})
+* Auto-zero phases at AVDD with 5 ns edges: S_azn opens at 6 us, S_azx at 7, S_oos at 8. The
+* operating point is the settled auto-zero state, so a few microseconds of it are enough.
+vazn azn 0 pwl(0 {vdd} 6u {vdd} 6.005u 0)
+vaznb azn_b 0 pwl(0 0 6u 0 6.005u {vdd})
+vazx azx 0 pwl(0 {vdd} 7u {vdd} 7.005u 0)
+vazxb azx_b 0 pwl(0 0 7u 0 7.005u {vdd})
+voos oos 0 pwl(0 {vdd} 8u {vdd} 8.005u 0)
+voosb oos_b 0 pwl(0 0 8u 0 8.005u {vdd})
 
-* strobe every microsecond from 64.5 us, high for half a clock
-vstrobe strobe 0 pulse(0 {vdd} 64.5u 5n 5n 495n 1u)
+* strobe every microsecond from 9.5 us, high for half a clock
+vstrobe strobe 0 pulse(0 {vdd} 9.5u 5n 5n 495n 1u)
 
 xint u vint vcm vbn azn azn_b azx azx_b avdd 0 integrator
 xcmp vint vcm vbn vb oos oos_b strobe latched avdd 0 comparator
@@ -47,21 +48,21 @@ cdecision decision 0 20f
 .option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
 .control
 save v(vint) v(vcm_s) v(decision) v(dvdd)
-tran 20n 200u
+tran 20n 145u
 
 * VINT against the VCM source, so that meas's seven digits resolve well under 1 uV
 let vrel = v(vint) - v(vcm_s)
-meas tran vint0 find vrel at=63.98u
+meas tran vint0 find vrel at=8.98u
 
 * a failed measure keeps its old value, so start from none
 let t_trip = 0
 let decision_rel = v(decision) - v(dvdd) / 2
-meas tran before_ramp find decision_rel at=73.4u
+meas tran before_ramp find decision_rel at=18.4u
 if before_ramp > 0
   echo "error: the comparator read 1 before the slow ramp, so the trip level lies below the ramp's start"
   quit 1
 end
-meas tran t_trip when decision_rel=0 rise=1 from=73.5u
+meas tran t_trip when decision_rel=0 rise=1 from=18.5u
 if t_trip = 0
   echo "error: the comparator did not trip"
   quit 1

@@ -2,9 +2,10 @@ UMBIC design notes
 ==================
 
 Each design failure met on the way, with its cause and the fix that the design now carries.
-All figures here come from simulation of the schematics. Where a note names a bench, the figure
-is that bench's under `signoff sim`. The others come from short ngspice decks of one block at one
-corner, run while designing and not kept in the project.
+Where a note names a bench, the figure is that bench's under `signoff sim` on the commit of the
+note, with the op-amp, the switches and, from the preamp's redesign on, the preamp extracted
+where they were drawn, and schematics elsewhere. The others come from short ngspice decks of one
+block, run while designing and not kept in the project.
 
 Integrator
 ----------
@@ -19,6 +20,32 @@ Cff led the line by 2.5 counts at the start of DE
    0.18 count late; 10 MOhm, 0.45 count late; 25 MOhm, 2.2 counts late. Taps onto the line
    (Cff from an inner node, scaled by 1/(1-x)^2) did no better than 0.3 count. The design uses
    8 MOhm in four segments.
+
+Cff tracked the cap corner instead of the line
+   The transfer was centred at tt but code k started at k - 0.45 at ss_cold and k - 0.94 at
+   ff_cold. Cff was a cmim plate, which moves 10 % with the cap corner, while the kit models
+   Rint's capacitance to the substrate (poly over field, 0.09 fF/um2 and 0.025 fF/um) with no
+   corner at all, so (Cff - Cp/6) R was -0.35 count at ss_cold and +0.27 at ff_cold. Cff is now
+   a strip of rhigh of Rint's own width, 1276 um long, over an N-well, so it is the same kind of
+   capacitance as the line's. A sweep of the series resistor with the well's capacitance on the
+   branch kept 5.5 MOhm. The lag bench then gave a settled lag within 0.001 count and a largest
+   lag or lead of 0.04 to 0.12 count from the first strobe on, at tt, the four other locked
+   corners, ff at 0 C and 3.6 V with wcs, and ff at 85 C and 3.0 V with bcs.
+
+The well under the Cff strip leaked into N
+   With the strip's well on N, as first planned, the well's junction to the substrate would
+   leak into the summing node, about 53 pA at 85 C by the kit's deep N-well diode, which is
+   about 1.15 mV of input that auto-zero does not remove. The strip is on N and the well on the
+   branch node, which U feeds through the series resistor. The kit has no plain N-well diode,
+   so its deep N-well diode stands in for the well's junction in the netlist.
+
+The strobe delay kicked the shared bias line
+   After the delay cell went in, the crossing at tt sat 0.70 count late instead of the 0.15
+   that the lags and the delay predicted. The waveforms showed the op-amp's input X 0.44 mV
+   lower during DE than during INT, and the bias line vbn 0.7 mV low, while the op-amp's own
+   offset moves only 3 uV per mV of vbn at DC. The delay cell's sink, whose gate sat on vbn,
+   kicked the line at every strobe. A 1 MOhm and 1 pF filter now feeds that gate, and the same
+   tt conversion gave 0.15 count, with X 0.09 mV lower in DE, the op-amp's own lag.
 
 Op-amp and auto-zero switches
 -----------------------------
@@ -58,6 +85,33 @@ The preamp clips 30 mV of stored offset at ss_cold
    is 31.2 at ss_cold and 21.8 at ff_cold, the lowest. A wider range would need a clamp that
    opens later or a load that tracks the pair's gm.
 
+The preamp's gain spread 2.4 times over passives and temperature
+   The gain was a fixed tail current times an rhigh load over the pair's gm, so it read 14.5 at
+   ss_hot_bcs and 34.3 at ff, 0 C, 3.6 V, wcs. The tail is now a degenerated copy of a diode fed
+   with a copy of the 10 uA input, with RB of the loads' own kind, so the gain goes as R_L/RB
+   times a gate-source difference near n Ut ln(K). Sweeps of the tail's size and RB moved the
+   spread little (1.45 to 1.6 times), so RB was set to centre it: 21.2 at ss_hot_bcs to 33.5 at
+   ff, 0 C, 3.6 V, wcs (prototype deck, schematic). The tail carries 13.5 uA at tt, and the
+   preamp draws about 33 uA.
+
+The latch's offset reached the trip point
+   Over 30 seeds at tt the trip level spread with an sd of 0.13 mV. A latch-alone mismatch run
+   (16 seeds) gave the StrongARM an input offset of 3.4 mV, which the preamp divided by only 25.
+   Quadrupling the StrongARM's input devices gave 1.9 mV, and 384 um2 devices 1.35 mV, but
+   the review of the change showed that their gate capacitance against the 2 pF Coos would give
+   back most of that. A static pre-latch stage (96u/2u pair, 85 kOhm loads, gain near 9) now
+   sits between the Coos plates and the StrongARM. Its offset and the latch's behind it gave
+   1.0 mV at the plates (16 seeds, a 0.1 mV grid), and the stage keeps the latch's kick off the
+   plates.
+
+Noise bench
+-----------
+
+The noise bench lost its op-amp share on the extraction
+   The noise deck summed the op-amp's devices by name, and an extracted netlist renames them,
+   so the deck failed once the op-amp was drawn. It now reports Rint's share by name and the
+   rest (op-amp, switches, Cff and source) as the difference.
+
 Comparator bench
 ----------------
 
@@ -66,6 +120,16 @@ The trip point read 16 mV off
    source, at the strobe edge. The latch kicks that node at the edge, so the first tt run
    printed a trip level of -15.9 mV. The bench now reads the source voltage at the same instant,
    and the same run gave 0.018 mV.
+
+Offset bench
+------------
+
+The offset figure took two values over 30 seeds
+   meas keeps about seven digits of its result, so VINT near 1.65 V was read to 1 uV, which is
+   24 uV of input in the 64-count mode. The deck now reads the voltage across Cint, a few mV,
+   and runs with abstol 1e-14. With the same seed, 0.3 mV added to the zero conversion read back
+   as +0.30012 and -0.29938 mV at tt, and ten times tighter tolerances moved the zero figure by
+   0.77 uV (`make offset-convergence`, which takes about 20 minutes for the tight run).
 
 Whole converter
 ---------------
@@ -80,6 +144,37 @@ No operating point with the controller in d_cosim
    now sets CAZ's plate, the summing node and the two latch-side Coos plates to AVDD/2 with .ic
    for the operating point only. Reset closes the switches at once, and the 64 clocks of AZ
    settle every node. At ff_cold the first conversion then read 16 against 15.625.
+
+Every mux gate conducted with DVDD at 0
+   With AVDD up and DVDD at 0 the level shifters rested at q = 0.17 V, so all three mux gates
+   conducted and 59 uA left the ISFET output. A weak sink on each shifter's inner node was
+   tried first, but the review of the change showed that it cannot overturn a state that the
+   cross-coupled PMOS already hold, so a DVDD lost in INT would leave S_in closed. A DVDD
+   sense cell now drives a strong pull-down on every shifter's inner node while DVDD is below
+   about 0.5 V, and draws about 0.6 uA while DVDD is up. The controller's outputs in the decks
+   follow the dvdd pin, because a bridge with a fixed 1.2 V high level would drive the shifters
+   while DVDD is 0. The conversion deck first looked for EOC against half of DVDD at each
+   instant, which is 0 at the start of a power-up, so the crossing was missed; it now uses half
+   of DVDD's top level.
+
+A timestep failure at ss_cold
+   The first converter stopped with "timestep too small" at ss_cold and vsig 0.76032 V at
+   63.5055 us, 5.5 ns after the clock edge that opens S_azx, while 0.76048 V converted. Rerun on
+   that commit, the failure stayed at that instant with maxord 2, with itl4 50, with minbreak
+   10 ps and with trtol 1, and moved to other controller events (2.5 us, 62.5 us, or the first
+   nanosecond, on the Cff branch's rhigh thermal node) with 20 fF more on N and X, with the new
+   controller outputs, or with 10 fF on the Cff branch node. So the circuit tips the solver at
+   controller events, and no single element was shown to cause it. The changed converter
+   converts at 0.76, 0.76016, 0.76032, 0.76048 and 0.7608 V at ss_cold (codes 49, with the
+   earlier strobe delay; adc64 bench), and so does the changed converter with the old Cff put
+   back. The cause stays open in the pending list.
+
+The planted fault first chosen did not move a row
+   Releasing S_azx a clock before S_azn, the order the plan warns about, left the trip level at
+   -0.016 mV at tt, because the op-amp does not reach a rail within one clock and S_oos stores
+   the comparator's zero after both switches in either order. The planted fault crosses S_azx's
+   true and complement phases instead, so S_azx is open in AZ and closed in the conversion,
+   and the offset bench reads -130 mV at tt.
 
 Layout
 ------

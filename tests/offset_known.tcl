@@ -1,7 +1,7 @@
 # Known-answer check of the offset bench. With the same seed, 0.3 mV added to the zero conversion
 # must read back within 10 uV in either sign, and the zero conversion with every tolerance ten
-# times tighter must move the figure by under 10 uV.
-# Usage: tclsh tests/offset_known.tcl ZERO PLUS MINUS TIGHT [expect-fail], each a run.log
+# times tighter, where given, must move the figure by under 10 uV.
+# Usage: tclsh tests/offset_known.tcl ZERO PLUS MINUS [TIGHT|-] [expect-fail], each a run.log
 
 set step_mv 0.3
 set tolerance_mv 0.010
@@ -21,6 +21,9 @@ proc vos {path} {
 }
 
 lassign $argv zero_log plus_log minus_log tight_log mode
+if {$tight_log eq ""} {
+    set tight_log -
+}
 set passed 0
 set failed 0
 
@@ -37,7 +40,9 @@ if {[catch {
     set zero [vos $zero_log]
     judge "0.3 mV added" [expr {[vos $plus_log] - $zero}] $step_mv
     judge "0.3 mV taken" [expr {[vos $minus_log] - $zero}] [expr {-$step_mv}]
-    judge "tolerances ten times tighter" [expr {[vos $tight_log] - $zero}] 0
+    if {$tight_log ne "-"} {
+        judge "tolerances ten times tighter" [expr {[vos $tight_log] - $zero}] 0
+    }
 } message]} {
     puts "FAIL: $message"
     incr failed

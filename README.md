@@ -19,68 +19,73 @@ clocks is the code.
                S_ref │     Rint        ┌───||───┐
   VREFN ──────o/o────┼──U──/\/\/──┬─N──┤        │
                S_cm  │  25 MOhm   │    │ ┌────┐ │
-  VCM  ───────o/o────┘   (10 seg) ├─||─┤-│    │ │       ┌──────────┐  Coos  ┌───────┐
-                     └─/\/\/──||──┘CAZ │ │opamp├─┴─VINT─┤+ preamp ├──||───┤ latch ├─ comp
-                       Cff: 8 MOhm     └X┤+   │   ┌────┤-   x25   ├──||───┤       │
-                       + 0.13 pF         └────┘   │    └──────────┘       └───────┘
-                            S_azn, S_azx    VCM ──┘        S_oos              strobe
-                                                                               │
+  VCM  ───────o/o────┘   (10 seg) ├─||─┤-│    │ │       ┌─────────┐ Coos ┌─────────┐  ┌───────┐
+                     └─/\/\/──||──┘CAZ │ │opamp├─┴─VINT─┤+ preamp ├──||──┤pre-latch├──┤ latch ├─ comp
+                     Cff: 5.5 MOhm     └X┤+   │   ┌────┤- x21..34├──||──┤ stage   ├──┤       │
+                     + rhigh strip       └────┘   │    └─────────┘ S_oos└─────────┘  └───────┘
+                       over N-well S_azn, S_azx  VCM                                     │
+                                                                       strobe ─ delay ───┘
   CLK, RST_N, LEN ──► umbic_ctrl (1.2 V logic) ──► 7 level shifters ──► S_in, S_ref, S_cm,
                       CODE[9:0], EOC, OVR, UNR ◄── lvldn ◄── comp      S_azn, S_azx, S_oos, strobe
+                                                   DVDD sense ──► holds every shifter off without DVDD
 ```
+
+The preamp's tail is a degenerated copy of a diode fed from the bias input, so its gain follows the
+ratio of two rhigh resistors and stays within 20 to 35 over passives and temperature. Cff, which
+cancels Rint's own lag, is made of the same poly-over-field capacitance as the line, so it tracks the
+line over every corner. The strobe reaches the latch about 0.34 us after the clock's falling edge,
+which cancels the op-amp's and the preamp's lag and centres the transfer on k - 0.5.
 
 ## Results
 
-Every figure below is from simulation of the schematics (transistors from the kit's models, the
-controller in Icarus through d_cosim). Each was made by `signoff sim signoff/umbic.toml BENCH
---corner CORNER`, one bench at one corner, on the benches and circuits of the commit that carries
-this table. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C) and
-ff_cold (3.6 V, 0 C), with the kit's worst or best passives beside the slow or fast devices.
-Mismatch samples are ten fixed seeds at tt. The noise figure is an estimate.
+The figures are in the datasheet's tables once it is written; until then they stand in
+doc/sweeps.rst and in the sign-off report. Every locked row, the project's rows and the drawn cells'
+configurations are run by `signoff run` in CI at the five locked corners, tt (3.3 V, 27 C), ss_hot
+(3.0 V, 85 C), ss_cold (3.0 V, 0 C), ss_hot_bcs (3.0 V, 85 C, bcs passives) and ff_cold (3.6 V, 0 C),
+with wcs passives beside ss devices and bcs beside ff. The op-amp, the auto-zero switches and the
+preamp enter every converter bench as their extracted layouts (capacitance only); the other blocks
+are schematics with estimated wire loads. Mismatch samples are fixed seeds at tt. The noise figure
+is an estimate.
 
-| Figure | Limit | tt | Worst of the four corners | Bench |
-|---|---|---|---|---|
-| Code error, 64 counts, vsig 0.25, 0.5 and 0.75 V | 1 count at tt, 2 at every corner | 0.375, 0.75, 0.125 (codes 16, 32, 47) | 0.75 (tt, ff_cold) | adc64 |
-| AVDD current over a conversion | at most 450 uA at tt | 107.3 uA | 109.9 uA (ff_cold) | adc64 |
-| Residual offset after auto-zero | within 2 mV | -0.166 mV | -0.166 mV (tt) | offset |
-| Residual offset, ten mismatch samples | within 2 mV | -0.167 to -0.143 mV | | offset |
-| Op-amp DC gain with the integrator load | at least 72 dB | 105.6 dB | 104.7 dB (ss_hot) | opamp |
-| Integrator loop phase margin | at least 55 deg | 101.5 deg | 99.5 deg (ff_cold) | opamp |
-| Auto-zero loop phase margin | at least 45 deg | 62.7 deg | 58.4 deg (ff_cold) | opamp |
-| Comparator decision, 1 mV overdrive | at most 100 ns | 1.65 ns | 2.55 ns (ss_hot) | comp |
-| Input-referred noise (estimate) | at most 50 uV rms at tt and slow | 18.7 uV rms | 20.7 uV rms (ss_hot) | noise |
-| Code error at low codes, 64 counts, vsig 20, 50 and 80 mV | 1 count (project) | 0.75, 0.125, 0 (codes 2, 3, 5) | 0.75 (ss_cold, ff_cold) | adc64 |
-| Code error at low codes, 1024 counts, vsig 2, 3 and 5 mV | 1 count (project) | 0, 0, 0 (codes 2, 3, 5) | tt only | adc1024 |
-| Comparator trip level minus VINT0 | within 0.2 mV (project) | -0.016 mV | 0.052 mV (ff_cold) | trip |
-| Trip level, ten mismatch samples | within 0.2 mV (project) | -0.149 to 0.051 mV | | trip |
-| Preamp gain, and with 16 mV stored | 20 to 35, at least 20 (project) | 24.9, 24.5 | 32.0 (ss_cold), 21.8 (ff_cold) | preamp |
-| Largest Cff lag or lead after a DE step | at most 0.45 count (project) | 0.158 count | 0.359 count (ss_cold) | lag |
+RESULTS_TABLE
 
-Rows marked project are the project's own, added where the design review found a case that no
-row of the specification covered. The noise estimate covers the integrator in the INT phase,
-weighted by the 1.024 ms window from 10 Hz up, with kT/C of the 30 pF auto-zero capacitor in
-quadrature. The op-amp's wideband noise on VINT, which the comparator sees directly, is not in it.
-Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not written.
+Rows marked project are the project's own, added where a review found a case that no row of the
+specification covered. The noise estimate covers the integrator in the INT phase, weighted by the
+1.024 ms window from 10 Hz up, with kT/C of the 30 pF auto-zero capacitor in quadrature. The
+model is not written, so no figure comes from it yet.
 
 ## Use
 
-    make sim     # one 64-count conversion at typical; prints the code and the ideal
-    make test    # everything CI runs: netlists, controller build and tests, signoff run
+    make sim          # one 64-count conversion at typical; prints the code and the ideal
+    make test         # everything CI runs: netlists, layouts, rule script and its cases,
+                      # controller tests, the offset bench's known answer, signoff run
+    make crossings    # each block's shortest bench at the crossings of the ranges (outside CI)
+    make fullscale    # 1024-count conversions at 0.9 and 1.0 V at ss_hot_bcs (outside CI)
+    make mismatch     # 100 fixed seeds of the offset and the trip level at tt (outside CI)
+    make offset-convergence   # the offset figure at ten times tighter tolerances (outside CI)
+    make plots-layout # the layout pictures in doc/
 
 `make test` ends with `signoff run signoff/umbic.toml`, and its last line decides. Only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The
+sweeps outside CI and what they printed are recorded in doc/sweeps.rst.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| IHP SG13G2 kit under $PDK_ROOT | device models, xschem symbols |
+| IHP SG13G2 kit under $PDK_ROOT | device models, xschem symbols, Magic device generators, KLayout rule deck |
 | ngspice 45 with the kit's OSDI models | every bench |
 | xschem | netlists of the leaf cells into build/xschem |
+| Magic | the drawn cells, from the Tcl scripts in layout/ |
+| KLayout's Python module ($PYTHON_EXE) | the project's rule script, the nSD layer that Magic leaves off rhigh, layout plots |
 | Icarus Verilog (iverilog, vvp, ivlng for d_cosim) | the controller and its tests |
-| tclsh | the schematic writer and its check |
-| signoff | the project's sign-off: it runs the benches at the specification's corners and judges every row |
+| tclsh | the offset bench's known-answer check |
+| signoff | the project's sign-off: it runs the benches at the specification's corners, judges every row, and runs DRC, LVS and extraction of the drawn cells |
 | GNU make | the build |
+
+Scripts are Tcl except three short Python scripts on KLayout's database module: the rule script
+(scripts/rules.py) and its tests, the nSD step for rhigh (layout/rhigh_nsd.py) and the layout plot
+(doc/layout_plot.py). Tcl has no layout-geometry library on this machine.
 
 ## Pins
 
@@ -100,15 +105,20 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed stands in sig
 | ovr | dvdd | over-range: the comparator did not trip within N1 counts |
 | unr | dvdd | input below VCM: de-integration was skipped and the code is 0 |
 
+While DVDD is below about 0.5 V every switch of the IP is open, whatever the level shifters held
+before, so the ISFET output sees no load and no reference is disturbed.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: opamp, azsw, inmux, preamp, latch, lvlup, lvldn, bias |
+| xschem/ | leaf cells: opamp, azsw, inmux, preamp, latch, lvlup, lvldn, bias, delay, dvdd_sense |
 | spice/ | levels above the leaves: rint, cff, integrator, comparator, ctrl, umbic |
+| layout/ | Magic Tcl scripts of the drawn cells (opamp, azsw, preamp) and their helpers |
 | rtl/ | umbic_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks for every row |
-| tests/ | the controller's Icarus tests; tests/cases holds inputs we wrote |
-| scripts/ | the Tcl writer of the op-amp and switch schematics |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| doc/ | design review and design notes |
+| tests/ | the controller's Icarus tests, the rule script's tests, the offset check and the planted faults; tests/cases holds inputs we wrote |
+| scripts/ | the rule script for LU.b and the wide-line spacing |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| sweeps/ | configurations for the sweeps outside CI |
+| doc/ | design review, design notes, sweep results and layout pictures |

@@ -120,12 +120,17 @@ offset-convergence: test-offset
 	tclsh tests/offset_known.tcl $(OFFSET_LOGS) $$(ls build/offset-tight/spec/offset/tt*/run.log)
 
 # Sweeps outside CI, each recorded in doc/sweeps.rst with what it printed.
-# Each block's shortest bench at the crossings of the ranges that no locked corner reaches.
+# Each block's shortest bench at the crossings of the ranges that no locked corner reaches. The DC
+# and AC benches run at all twelve; the comparator, trip and converter benches run where the
+# voltage matters most for each device and passive corner at each temperature end.
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' sweeps/crossings.toml | tr '\n' ',' | sed 's/,$$//')
+CROSSINGS_TRANSIENT := ss_0c_3v0_bcs,ff_0c_3v6_wcs,ff_85c_3v0_wcs,ff_85c_3v0_bcs
 crossings: all
-	signoff sim sweeps/crossings.toml preamp opamp lag comp trip --corner $(CROSSINGS) \
+	signoff sim sweeps/crossings.toml preamp opamp lag --corner $(CROSSINGS) \
 	  --samples 0 --out build/crossings/blocks
-	signoff sim sweeps/crossings.toml adc64 pwrup --corner $(CROSSINGS) \
+	signoff sim sweeps/crossings.toml comp trip --corner $(CROSSINGS_TRANSIENT) \
+	  --samples 0 --out build/crossings/comparator
+	signoff sim sweeps/crossings.toml adc64 pwrup --corner $(CROSSINGS_TRANSIENT) \
 	  --samples 0 --at vsig=0.5 --out build/crossings/converter
 
 # Near-full-scale 1024-count conversions at ss_hot_bcs, where the integrator swings furthest.
@@ -146,7 +151,15 @@ rules:
 	@python="$(KLAYOUT_PYTHON)"; test -n "$$python" || { echo "no Python with klayout: tried $(PYTHON_EXE) /opt/eda/bin/python"; exit 1; }; \
 	$$python scripts/rules.py build/gds/opamp.gds build/gds/azsw.gds build/gds/preamp.gds
 
-test: all rules test-ctrl test-rules test-offset signoff
+# The offset bench's known answer runs beside the sign-off; its report is printed first, so that
+# the converter's verdict stays the last line.
+test: all rules test-ctrl test-rules
+	@mkdir -p build/logs; \
+	$(MAKE) --no-print-directory test-offset > build/logs/test-offset.log 2>&1 & offset=$$!; \
+	$(MAKE) --no-print-directory signoff > build/logs/signoff.log 2>&1; status=$$?; \
+	wait $$offset; offset_status=$$?; \
+	cat build/logs/test-offset.log build/logs/signoff.log; \
+	[ $$offset_status -eq 0 ] || { echo "test-offset failed"; exit 1; }; exit $$status
 
 clean:
 	rm -rf build

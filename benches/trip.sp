@@ -45,7 +45,8 @@ xcmp vint vcm vbn vb oos oos_b strobe latched avdd 0 comparator
 xdown latched decision dvdd 0 lvldn
 cdecision decision 0 20f
 
-.option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13
+* reltol 1e-5 gave the same trip level at tt to 2 nV and took twice as long
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
 .control
 save v(vint) v(vcm_s) v(decision) v(dvdd)
 tran 20n 145u

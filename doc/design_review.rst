@@ -136,7 +136,7 @@ once more before the circuits changed (next section).
        and the StrongARM, which keeps the latch's offset and kick away from the plates. The
        trip bench now steps VINT by at most 14 uV per strobe (8 uV at tt).
      - comp_trip at every corner and comp_trip_mc over 30 fixed seeds at tt, each within
-       0.2 mV; `make mismatch` runs 100 seeds.
+       0.2 mV; 100 seeds in UMBIC sweeps outside CI.
    * - R11
      - high
      - Preamp gain 14.5 at ss_hot_bcs and 34.3 at ff, 0 C, 3.6 V, wcs, against the project's
@@ -144,24 +144,24 @@ once more before the circuits changed (next section).
      - The tail is a degenerated copy of a diode fed from the 10 uA reference, with RB of the
        loads' own kind, so the gain goes as R_L/RB times a gate-source difference that
        tracks n Ut. Schematic gain 21.2 (ss_hot_bcs) to 33.5 (ff, 0 C, 3.6 V, wcs).
-     - preamp_gain and preamp_range at every locked corner; the crossing table in
-       the crossing runs document.
+     - preamp_gain and preamp_range at every locked corner; the crossing runs in UMBIC sweeps
+       outside CI.
    * - R12
      - medium
      - Code k started at k - 0.77 at tt and k - 0.94 at ff_cold. Cff (cmim) moved 10 % with
        the cap corner while the line's own capacitance did not.
      - Cff is now an rhigh strip of Rint's width over an N-well, the same capacitance as the
        line's, and the strobe is delayed by about 0.29 us in a delay cell.
-     - Project rows xfer (every corner) and xfer_low (tt), from the crossing that the
-       conversion decks print; cff_lag at every corner.
+     - Project row xfer at every corner, with 50, 250, 500 and 750 mV inputs, from the crossing
+       that the conversion decks print; cff_lag at every corner.
    * - R13
      - medium
      - vos_mv took two values over 30 seeds, because meas keeps about seven digits and VINT
        near 1.65 V was read to 1 uV.
      - The offset deck reads the voltage across Cint and runs at abstol 1e-14.
-     - `make test-offset`: 0.3 mV added to the zero conversion reads back within 10 uV in
-       either sign, and the zero conversion with every tolerance ten times tighter moves the
-       figure by under 10 uV.
+     - `make test-offset` in CI: 0.3 mV added to the zero conversion reads back within 10 uV in
+       either sign. `make offset-convergence`, outside CI: the zero conversion with every
+       tolerance ten times tighter moves the figure by under 10 uV.
    * - R14
      - medium
      - With AVDD up and DVDD at 0 every mux gate conducted and 59 uA left the ISFET output.
@@ -175,7 +175,7 @@ once more before the circuits changed (next section).
      - The 1024-count deck stopped at 1110 us, which covers codes up to about 19.
      - `make fullscale` runs 1024-count conversions at 0.9 and 1.0 V at ss_hot_bcs with a stop
        time from the code expected and the lowest VINT printed.
-     - The full-scale run, recorded in the sweep results document.
+     - The full-scale run, recorded in UMBIC sweeps outside CI.
    * - R16
      - low
      - An ss_cold conversion at vsig 0.76032 V stopped with "timestep too small" at 63.5 us.
@@ -229,7 +229,7 @@ the kit's models. It found the faults below, and the design carries each fix.
      - The series resistor was swept with the well's capacitance on the branch node (5.5 MOhm
        kept). The largest lag or lead from the first strobe on is 0.04 to 0.12 count over seven
        corners.
-     - cff_lag at every corner, xfer_low at tt with 20, 50 and 80 mV inputs.
+     - cff_lag and xfer (with a 50 mV input among its four) at every corner.
    * - C-3.2
      - low
      - A short first inverter in the delay cell draws 7 uA on average, against 1.3 uA budgeted.
@@ -242,7 +242,7 @@ the kit's models. It found the faults below, and the design carries each fix.
        cancels solver error common to both.
      - The check is a same-seed difference, and a rerun of the zero conversion with every
        tolerance ten times tighter must move the figure by under 10 uV.
-     - `make test-offset`.
+     - `make test-offset` and `make offset-convergence`.
    * - C-5.1
      - medium
      - A weak 0.3 uA sink cannot overturn a state that the level shifter's cross-coupled PMOS

@@ -1,5 +1,6 @@
 * UMBIC one conversion on the bench, its code read half a clock after EOC
-* The deck sets vsig and long_mode, and tstop and counts with .csparam.
+* The deck sets vsig and long_mode, and tstop and counts with .csparam; the run ends about 0.7 us
+* after EOC unless the deck sets stop_at_eoc=0 with .csparam.
 
 .include $ROOT/benches/converter.spice
 
@@ -7,8 +8,11 @@
 .control
 save vavdd#branch v(vin) v(eoc) v(ovr) v(unr) v(dvdd) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(drive) v(vcm_s) v(avdd) v(rst_n) v(xdut.vint)
-+ v(xdut.strobe_l) v(xdut.xcmp.latp) v(xdut.xcmp.latn)
++ v(xdut.strobe_l) v(xdut.xcmp.latp) v(xdut.xcmp.latn) v(eoc_delayed)
 
+if stop_at_eoc > 0
+  stop when v(eoc_delayed) > 0.75
+end
 tran 20n $&tstop
 
 * a failed measure keeps its old value, so start from none

@@ -52,6 +52,10 @@ cleoc eoc 0 20f
 clovr ovr 0 20f
 clunr unr 0 20f
 
+* EOC delayed by about 0.7 us, so that a deck can end its run once the code has been read
+reocdelay eoc eoc_delayed 600k
+ceocdelay eoc_delayed 0 1p
+
 * The controller's outputs read 0 at the operating point, before d_cosim has run, so the
 * auto-zero switches and S_oos are open there and CAZ, Cint and the Coos plates have no DC
 * path. These nodes are set for the operating point only. Reset closes the switches at once,

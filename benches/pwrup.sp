@@ -5,7 +5,7 @@ UMBIC power-up: AVDD with DVDD held at 0, a conversion, then DVDD lost in INT
 * into VIN is read while DVDD is absent, in both cases.
 
 .param vsig=0.5 long_mode=0
-.csparam tstop=345u counts=64
+.csparam tstop=345u counts=64 stop_at_eoc=0
 
 .include $ROOT/benches/conversion.spice
 

@@ -22,10 +22,10 @@ ibias avdd ibias 10u
 rbias avdd ibias 10meg
 xbias ibias vbn vb avdd 0 bias
 
-* U as the mux would drive it: VCM through AZ, 100 mV above for 9 us, so that VINT falls about
-* 0.6 mV (1 mV with the fast passives at 85 C), then 12 mV below, so that VINT climbs back through
+* U as the mux would drive it: VCM through AZ, 100 mV above for 6 us, so that VINT falls about
+* 0.4 mV (0.28 to 0.7 mV over the corners), then 12 mV below, so that VINT climbs back through
 * VINT0 at 8 uV per strobe at tt and at most 14 uV at any corner
-vu us 0 pwl(0 {vcm} 9u {vcm} 9.005u {vcm+tstep} 18u {vcm+tstep} 18.005u {vcm-tslow})
+vu us 0 pwl(0 {vcm} 9u {vcm} 9.005u {vcm+tstep} 15u {vcm+tstep} 15.005u {vcm-tslow})
 ru us u 3k
 
 * Auto-zero phases at AVDD with 5 ns edges: S_azn opens at 6 us, S_azx at 7, S_oos at 8. The
@@ -45,10 +45,14 @@ xcmp vint vcm vbn vb oos oos_b strobe latched avdd 0 comparator
 xdown latched decision dvdd 0 lvldn
 cdecision decision 0 20f
 
+* the decision once the slow ramp runs, to end the run at the trip
+bramp ramp_decision 0 v = time > 15.5u ? v(decision) : 0
+
 * reltol 1e-5 gave the same trip level at tt to 2 nV and took twice as long
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
 .control
-save v(vint) v(vcm_s) v(decision) v(dvdd)
+save v(vint) v(vcm_s) v(decision) v(dvdd) v(ramp_decision)
+stop when v(ramp_decision) > 1.0
 tran 20n 145u
 
 * VINT against the VCM source, so that meas's seven digits resolve well under 1 uV
@@ -58,12 +62,12 @@ meas tran vint0 find vrel at=8.98u
 * a failed measure keeps its old value, so start from none
 let t_trip = 0
 let decision_rel = v(decision) - v(dvdd) / 2
-meas tran before_ramp find decision_rel at=18.4u
+meas tran before_ramp find decision_rel at=15.4u
 if before_ramp > 0
   echo "error: the comparator read 1 before the slow ramp, so the trip level lies below the ramp's start"
   quit 1
 end
-meas tran t_trip when decision_rel=0 rise=1 from=18.5u
+meas tran t_trip when decision_rel=0 rise=1 from=15.5u
 if t_trip = 0
   echo "error: the comparator did not trip"
   quit 1

@@ -81,8 +81,10 @@ else
   echo "xfer_cnt = $&xfer_cnt"
 end
 
-* lowest VINT, against the op-amp's output floor near 0.25 V
-meas tran vint_low min v(xdut.vint) from=t_start to=teoc
+* lowest VINT after auto-zero, against the op-amp's output floor near 0.25 V; AZ takes 64 clocks
+* from reset, and VINT settles from its operating point inside it
+let t_int = t_start + 66u
+meas tran vint_low min v(xdut.vint) from=t_int to=teoc
 
 echo "code = $&code"
 echo "ideal = $&ideal"

@@ -189,9 +189,9 @@ NMOS row has a substrate tie strip below it and the PMOS sit in one well ring, w
 configurations, where the op-amp alone gives 104.8 dB of DC gain at worst (ss_hot) and S_azx
 1.18 kOhm at worst (ss_hot), both extracted.
 
-The converter benches simulate the two extractions (capacitance only). At tt, with both cells
-extracted against both as schematics, signoff sim gave the following. Only these two benches
-were rerun on the extraction, at tt only and without mismatch.
+The converter benches simulate the two extractions (capacitance only). When the two cells were
+first drawn, before the repairs of the first converter's review, signoff sim at tt gave the
+following with both cells extracted and with both as schematics.
 
 ========================================  ===========  ===========
 Figure                                    Extracted    Schematic
@@ -233,8 +233,7 @@ The Miller capacitor could not be drawn as two 106 um squares
    11236 um2, so the first layout had two MIM.g errors. The layout now draws four units of 75 by
    74.9 um, 22470 um2 in all against 22472 um2 in the schematic. LVS merges parallel MIMs by
    area and matches. Magic's generator also stops at 30 um a side, and the script raises its
-   wmax and lmax to 75. The schematic still shows the two large squares, so it cannot be drawn
-   as it stands and should take the four units.
+   wmax and lmax to 75. The schematic now has the same four units.
 
 The nulling resistor was no device in LVS
    Magic writes rppd without EXTBlock (111/0), so the extraction of the GDS found plain poly and
@@ -242,9 +241,7 @@ The nulling resistor was no device in LVS
    takes mask hints, so the script sets a MASKHINTS_EXTBLOCK property on the top cell, 0.18 um
    around the resistor's poly, and the GDS needs no post-processing. The property takes its
    values as separate arguments in the current units. Given as one quoted string it was stored
-   empty, and given in internal units under microns it came out 200 times too large. Magic's
-   rhigh also lacks nSD (7/0), and the NSD layer takes no mask hints, so an rhigh will still
-   need another fix.
+   empty, and given in internal units under microns it came out 200 times too large.
 
 Generated cells came out empty on a second run
    Magic was rerun in a folder that still held the top cell's .mag from the run before, whose
@@ -253,18 +250,25 @@ Generated cells came out empty on a second run
    folder under build/magic before each run.
 
 The layout plots are made with KLayout
-   Magic's `plot pnm` wrote a blank image in batch mode, with -dnull and with -d NULL alike. `make plots-layout` renders doc/opamp_layout.png and
-   doc/azsw_layout.png with doc/layout_plot.py in KLayout instead, with the kit's layer
-   colours.
+   Magic's `plot pnm` wrote a blank image in batch mode, with -dnull and with -d NULL alike.
+   `make plots-layout` renders the pictures in doc/ with doc/layout_plot.py in KLayout instead,
+   with the kit's layer colours.
 
 The rhigh loads read back as rppd in LVS
    Magic wrote rhigh with pSD but without nSD (7/0) and EXTBlock (111/0), and it reads a
    poly resistor under pSD, EXTBlock and SalBlock without nSD back as rppd. With EXTBlock set by
    mask hints but no nSD, LVS reported rhigh 0 in the layout against 3 in the schematic and
    rppd 3 against 0. The tech file does derive both layers from the resistor, each with a
-   bloat-all, but Magic (8.3.629 here) leaves the resistor's tiles marked after the first bloat-all of a
-   cell, so only pSD comes out. A second `gds write` in the same session even loses pSD, so
+   bloat-all, but Magic (8.3.629 here) leaves the resistor's tiles marked after the first
+   bloat-all of a cell, so only pSD comes out. A second `gds write` in the same session even loses pSD, so
    the scripts write the GDS once. EXTBlock takes mask hints and comes from draw::extblock as
    for rppd. NSD takes none, so `make layout` runs layout/rhigh_nsd.py on the preamp's GDS,
    which adds nSD to every rhigh cell as the resistor's poly grown by 0.18 um, the tech file's
    own rule. The DRC deck passes the layout with or without nSD, so only LVS shows the fault.
+
+Magic's extraction leaves the rhigh loads' own capacitance floating
+   In the preamp's extraction each 165 um rhigh body is a node of its own, with 27 to 29 fF to
+   avss, instead of that capacitance sitting at the resistor's ends as in the kit's model. The
+   preamp's output pole therefore misses about a tenth of its load in the extracted runs. This
+   is how Magic extracts the resistor, not a fault of the layout, and no row moves by it beyond
+   the preamp lag that the xfer row already holds.

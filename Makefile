@@ -15,7 +15,7 @@ KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python,
   $(shell $(python) -c 'import klayout.db' >/dev/null 2>&1 && echo $(python))))
 
 .PHONY: all netlist ctrl sim test test-ctrl logic-reset signoff clean test-rules rules layout plots-layout \
-  test-offset offset-convergence crossings fullscale mismatch
+  test-offset offset-convergence crossings fullscale mismatch schematic-compare
 
 all: netlist ctrl layout
 
@@ -32,6 +32,27 @@ build/xschem/%.spice: xschem/%.sch | build/xschem/home/.xschem
 	  -o $(ROOT)/build/xschem -N $*.spice --tcl 'set undo_type memory; set top_is_subckt 1' $< \
 	  > build/xschem/$*.log 2>&1
 	grep -qi '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "netlist of $* has no .subckt"; exit 1; }
+
+# The leaf sheets against an earlier revision's, both netlisted here and compared by Netgen with the
+# kit's setup. Outside CI, whose checkout has no history. The default revision is the last one whose
+# sheets joined their devices by labels alone.
+BASE ?= 98b8297
+COMPARE_CELLS := inmux latch lvlup lvldn bias delay dvdd_sense
+NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
+schematic-compare: $(COMPARE_CELLS:%=build/xschem/%.spice) | build/xschem/home/.xschem
+	rm -rf build/compare
+	mkdir -p build/compare/base
+	@status=0; for cell in $(COMPARE_CELLS); do \
+	  git show $(BASE):xschem/$$cell.sch > build/compare/base/$$cell.sch || { echo "$$cell: no sheet at $(BASE)"; status=1; continue; }; \
+	  HOME=$(ROOT)/build/xschem/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    -o $(ROOT)/build/compare/base -N $$cell.spice --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    build/compare/base/$$cell.sch > build/compare/base/$$cell.log 2>&1; \
+	  grep -qi "^\.subckt $$cell " build/compare/base/$$cell.spice || { echo "$$cell: $(BASE) netlist has no .subckt"; status=1; continue; }; \
+	  netgen -batch lvs "build/compare/base/$$cell.spice $$cell" "build/xschem/$$cell.spice $$cell" \
+	    $(NETGEN_SETUP) build/compare/$$cell.out > build/compare/$$cell.log 2>&1; \
+	  if grep -q "^Final result: Circuits match uniquely\.$$" build/compare/$$cell.out; then echo "$$cell: circuits match uniquely"; \
+	  else echo "$$cell: no unique match, see build/compare/$$cell.out"; status=1; fi; \
+	done; exit $$status
 
 layout: $(GDS)
 

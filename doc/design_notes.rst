@@ -272,3 +272,28 @@ Magic's extraction leaves the rhigh loads' own capacitance floating
    preamp's output pole therefore misses about a tenth of its load in the extracted runs. This
    is how Magic extracts the resistor, not a fault of the layout, and no row moves by it beyond
    the preamp lag that the xfer row already holds.
+
+Wired sheets and range flags
+----------------------------
+
+The leaf sheets inmux, latch, lvlup, lvldn, bias, delay and dvdd_sense are now drawn with wires,
+like the op-amp's, with each size's reason beside its device. `make schematic-compare` netlists
+each of these sheets at an earlier revision and compares it with the current one in Netgen, with
+the kit's setup file. Against the last revision whose sheets joined their devices by labels
+alone, all seven cells match uniquely. The instance order was kept, so xschem's netlists are
+also the same line for line.
+
+The unr and ovr benches run two 64-count conversions at tt. The first is of VCM - 0.1 V or of
+VCM + 1.1 V and must set its flag (code 0 with UNR, 63 with OVR). The ISFET source then steps to
+VCM + 0.5 V, and the second conversion must read within a count of 31.25. The step comes in the
+second conversion's AZ, while S_in is open, at 150 us in the under-range deck and at 205 us in
+the over-range deck. No single time fits both, because the under-range conversion ends near
+130 us and the next INT starts near 195 us, while the over-range conversion ends near 194 us.
+Both read right: code 0 with UNR and code 63 with OVR, each followed by 31 against 31.25.
+
+The second conversion's code could not be read
+   The first under-range deck stopped at bit 2 of the second readout with a find out of
+   interval. The readout kept its result in a vector named code2, but ngspice keeps each node's
+   waveform as a vector under the node's name, so `let code2 = 0` replaced the waveform of the
+   output code2 with a single point. The second readout's vectors now end in _next, and none of
+   them shares a name with a node.

@@ -64,6 +64,7 @@ model is not written, so no figure comes from it yet.
     make mismatch     # 100 fixed seeds of the offset and the trip level at tt (outside CI)
     make offset-convergence   # the offset figure at ten times tighter tolerances (outside CI)
     make plots-layout # the layout pictures in doc/
+    make schematic-compare BASE=REV   # the leaf sheets against those of revision REV, by Netgen (outside CI)
 
 `make test` ends with `signoff run signoff/umbic.toml`, and its last line decides. Only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The
@@ -81,6 +82,7 @@ sweeps outside CI and what they printed are recorded in doc/sweeps.rst.
 | Icarus Verilog (iverilog, vvp, ivlng for d_cosim) | the controller and its tests |
 | tclsh | the offset bench's known-answer check |
 | signoff | the project's sign-off: it runs the benches at the specification's corners, judges every row, and runs DRC, LVS and extraction of the drawn cells |
+| Netgen | the leaf sheets' netlists against an earlier revision's, with the kit's setup |
 | GNU make | the build |
 
 Scripts are Tcl except three short Python scripts on KLayout's database module: the rule script

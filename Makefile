@@ -14,8 +14,8 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python,\
   $(shell $(python) -c 'import klayout.db' >/dev/null 2>&1 && echo $(python))))
 
-.PHONY: all netlist ctrl sim test test-ctrl logic-reset signoff clean test-rules rules layout plots-layout \
-  test-offset offset-convergence crossings fullscale mismatch
+.PHONY: all netlist ctrl sim test test-ctrl logic-reset logic-bench test-logic logic flow test-flow signoff \
+  clean test-rules rules layout plots-layout test-offset offset-convergence crossings fullscale mismatch
 
 all: netlist ctrl layout
 
@@ -85,6 +85,47 @@ logic-reset: rtl/umbic_ctrl.sv tests/umbic_ctrl_reset_tb.sv
 	iverilog -g2012 -o build/ctrl/umbic_ctrl_reset_tb.vvp rtl/umbic_ctrl.sv tests/umbic_ctrl_reset_tb.sv
 	vvp -n build/ctrl/umbic_ctrl_reset_tb.vvp
 
+# The self-checking bench of the model and the controller. It prints failures = N and a FAIL line
+# for each failing case; LOGIC_MODEL=tests/doubles/umbic_model_ideal.sv runs it on the ideal double.
+LOGIC_MODEL ?= model/umbic_model.sv
+logic-bench: rtl/umbic_ctrl.sv tests/umbic_logic_tb.sv
+	@mkdir -p build/logic
+	@test -f $(LOGIC_MODEL) || { echo "logic bench: no model at $(LOGIC_MODEL)"; exit 1; }
+	@iverilog -g2012 -o build/logic/umbic_logic_tb.vvp rtl/umbic_ctrl.sv $(LOGIC_MODEL) tests/umbic_logic_tb.sv
+	@vvp -n build/logic/umbic_logic_tb.vvp > build/logic/umbic_logic_tb.log 2>&1; cat build/logic/umbic_logic_tb.log
+	@grep -q '^failures = [0-9]*$$' build/logic/umbic_logic_tb.log || { echo "logic bench: no failures line"; exit 1; }
+
+# A failing case of the logic bench passes CI only while it is listed, with its reason, in
+# tests/cases/logic_known_misses.
+test-logic: logic-bench tests/cases/logic_known_misses
+	@status=0; for name in $$(sed -n 's/^FAIL \([^:]*\):.*/\1/p' build/logic/umbic_logic_tb.log); do \
+	  if grep -q "^$$name " tests/cases/logic_known_misses; then echo "listed miss: $$name"; \
+	  else echo "unlisted failing case: $$name"; status=1; fi; \
+	done; exit $$status
+
+# The command bench logic: the reset test, then the logic bench. A logic bench that cannot run
+# prints no failures line, so its own row fails while the reset row is still judged.
+logic: logic-reset
+	@$(MAKE) --no-print-directory logic-bench || echo "logic bench: no figure" >&2
+
+# The controller through the stock ORFS flow on sg13g2_stdcell, in build/flow with a HOME of its own.
+# It prints the flow rows' figures, read from the flow's own logs and reports.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RUN := build/flow
+FLOW_DESIGN := ihp-sg13g2/umbic_ctrl/base
+flow: rtl/umbic_ctrl.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/figures.tcl
+	@rm -rf $(FLOW_RUN)
+	@mkdir -p $(FLOW_RUN)/home
+	@HOME=$(ROOT)/$(FLOW_RUN)/home UMBIC_ROOT=$(ROOT) $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	  DESIGN_CONFIG=$(ROOT)/flow/config.mk WORK_HOME=$(ROOT)/$(FLOW_RUN) > $(FLOW_RUN)/flow.log 2>&1 \
+	  || { tail -20 $(FLOW_RUN)/flow.log; echo "flow: stopped, see $(FLOW_RUN)/flow.log"; exit 1; }
+	@tclsh flow/figures.tcl $(FLOW_RUN)/logs/$(FLOW_DESIGN) $(FLOW_RUN)/reports/$(FLOW_DESIGN) \
+	  $(FLOW_RUN)/results/$(FLOW_DESIGN)
+
+# known answers of the flow figures, from report excerpts in tests/cases/flow
+test-flow:
+	tclsh tests/flow_figures_test.tcl
+
 # Every configuration in signoff/, whole. The drawn cells' configurations are small, so they run
 # beside the converter's, and their reports are printed first; the converter's last line is the verdict.
 CONFIGS := $(filter-out %.limits.toml signoff/umbic.toml,$(wildcard signoff/*.toml)) signoff/umbic.toml
@@ -153,7 +194,7 @@ rules:
 
 # The offset bench's known answer runs beside the sign-off; its report is printed first, so that
 # the converter's verdict stays the last line.
-test: all rules test-ctrl test-rules
+test: all rules test-ctrl test-logic test-flow test-rules
 	@mkdir -p build/logs; \
 	$(MAKE) --no-print-directory test-offset > build/logs/test-offset.log 2>&1 & offset=$$!; \
 	$(MAKE) --no-print-directory signoff > build/logs/signoff.log 2>&1; status=$$?; \

@@ -272,3 +272,32 @@ Magic's extraction leaves the rhigh loads' own capacitance floating
    preamp's output pole therefore misses about a tenth of its load in the extracted runs. This
    is how Magic extracts the resistor, not a fault of the layout, and no row moves by it beyond
    the preamp lag that the xfer row already holds.
+
+Controller bench and flow
+-------------------------
+
+The logic bench (tests/umbic_logic_tb.sv, `make logic-bench`) drives the model through its ports
+alone. It runs a ramp of 33 inputs in each mode against round(N1 vin / 1.024 V) with one count
+of tolerance for the model's own error, OVR and UNR in both modes, LEN changed in AZ, INT and DE,
+and RST_N asserted in AZ, INT, DE and DONE over a result that is not zero. Every conversion is
+also timed from the EOC before it, which must be 65 + N1 + code + 1 clocks (65 + N1 on UNR), so
+a counter that is one clock off fails even where the code stays within its tolerance. So far the
+bench has run only on the ideal test double in tests/doubles, which gives failures = 0, because
+the model is not yet in the project. On copies of the controller and the double it failed as
+follows: INT one clock short (the planted fault), 15 cases; VREF at 1.000 V in the double, 6;
+LEN sampled at every clock, 2; CODE not cleared by reset, 6; EOC two clocks long, 13; CODE
+changed as EOC fell, 1.
+
+The flow (`make flow`, about 2 minutes on one core) runs the stock ORFS flow on sg13g2_stdcell
+with both libraries loaded and the 5 % derate in the constraints. It gave 0 routing and antenna
+violations, a worst setup slack of 299.08 ns and a worst hold slack of 0.16 ns. The worst setup
+path runs from RST_N, 200 ns after the clock by the constraints, to a falling-edge register half a
+clock later. An OpenSTA session on the final database, outside the flow, gave a setup slack of
+299.08 ns (slow) and 299.62 ns (fast) and a hold slack of 0.39 ns (slow) and 0.16 ns (fast).
+Without the derate the hold slack was 0.41 and 0.17 ns, so the derate is applied.
+
+The reset row went unmeasured beside the logic bench
+   The first wiring ran the reset test and the logic bench as one command, which exited with an
+   error because the model file did not exist, and signoff then read neither figure, so
+   logic_reset read as not measured. A logic bench that cannot run now prints no failures line
+   and leaves the exit status to the reset test, so only its own row fails.

@@ -5,8 +5,12 @@ module umbic_logic_tb;
 
   localparam realtime PERIOD = 1000.0;
   localparam real FULL_SCALE = 1.024;
-  localparam int TOLERANCE = 1;
   localparam int RAMP_POINTS = 33;
+
+  // The model's own error is allowed one count either side of round(N1 vin / 1.024 V).
+  localparam int TOLERANCE = 1;
+
+  // the longest conversion, OVR at 1024 counts, takes 2113 clocks
   localparam int EOC_TIMEOUT = 2200;
 
   logic       clk = 1'b0;
@@ -247,7 +251,7 @@ module umbic_logic_tb;
     end_case("first_conversion");
 
     // 64 counts
-    run_ramp(1'b0, 0.00311, 0.031, "ramp_64");
+    run_ramp(1'b0, 0.0087, 0.031, "ramp_64");
 
     begin_case();
     convert(1.1, 1'b0);

@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// Test double, not the converter's model: it has the model's ports and wraps the real controller
-// in an ideal integrator and comparator, so that the logic bench can be checked on its own.
+// Test double of umbic_model, not the model: the real controller with an ideal integrator and comparator
 module umbic_model #(
     parameter real VREF = 1.024
 ) (

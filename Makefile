@@ -96,9 +96,13 @@ logic-bench: rtl/umbic_ctrl.sv tests/umbic_logic_tb.sv
 	@grep -q '^failures = [0-9]*$$' build/logic/umbic_logic_tb.log || { echo "logic bench: no failures line"; exit 1; }
 
 # A failing case of the logic bench passes CI only while it is listed, with its reason, in
-# tests/cases/logic_known_misses.
-test-logic: logic-bench tests/cases/logic_known_misses
-	@status=0; for name in $$(sed -n 's/^FAIL \([^:]*\):.*/\1/p' build/logic/umbic_logic_tb.log); do \
+# tests/cases/logic_known_misses. Without the model the bench is not run, and that passes only while
+# signoff/pending lists logic-bench.
+test-logic: tests/cases/logic_known_misses
+	@if [ ! -f $(LOGIC_MODEL) ] && grep -q '^logic-bench ' signoff/pending; then \
+	  echo "logic bench: not run, no model at $(LOGIC_MODEL) (pending: logic-bench)"; exit 0; fi; \
+	$(MAKE) --no-print-directory logic-bench || exit 1; \
+	status=0; for name in $$(sed -n 's/^FAIL \([^:]*\):.*/\1/p' build/logic/umbic_logic_tb.log); do \
 	  if grep -q "^$$name " tests/cases/logic_known_misses; then echo "listed miss: $$name"; \
 	  else echo "unlisted failing case: $$name"; status=1; fi; \
 	done; exit $$status

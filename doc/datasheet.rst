@@ -1,0 +1,91 @@
+UMBIC datasheet
+===============
+
+UMBIC is a 10-bit dual-slope analog-to-digital converter for the read-out channel of an ISFET pH
+sensor, on IHP SG13G2 with 3.3 V sg13_hv devices. It converts VIN between VCM and VCM + 1.024 V
+with a 1 mV step in the 1024-count mode, or with a 16 mV step in a fast 64-count mode. Before every
+conversion an auto-zero phase stores the offsets of the integrator's op-amp and of the comparator's
+preamplifier on capacitors, so the first conversion after reset is already right and the residual
+offset stays far inside 2 mV without trimming.
+
+The IP needs one 3.0 to 3.6 V analog supply, a 1.08 to 1.32 V logic supply for its controller, a
+mid-rail VCM, a reference VREFN 1.024 V below VCM, a 10 uA bias current and a 1 MHz clock.
+
+Operation
+---------
+
+A conversion runs four phases, all counted in clocks of CLK.
+
+=========  ==================  ====================================================================
+Phase      Clocks              What happens
+=========  ==================  ====================================================================
+AZ         64                  The mux holds U at VCM, the op-amp is closed as a follower onto the
+                               auto-zero capacitor, and the latch side of the comparator is held
+                               at its bias. The three auto-zero switches open at clocks 61, 62
+                               and 63, in that order.
+INT        N1 = 64 or 1024     VIN is integrated against VCM. N1 follows LEN as read at the first
+                               clock of AZ.
+DE         code + 1, at most   VREFN is integrated until the comparator trips. The latch is
+           N1                  strobed once in every DE clock.
+DONE       1                   CODE, OVR and UNR are registered and EOC is high for this clock.
+=========  ==================  ====================================================================
+
+The code is the number of DE clocks before the comparator tripped, so it reads
+round(N1 (VIN - VCM) / 1.024 V). Conversions follow each other without a gap. A conversion therefore
+takes 66 + N1 + code clocks, at most 193 us in the 64-count mode and 2113 us in the 1024-count
+mode at 1 MHz.
+
+When VIN is below VCM, VINT ends INT on the wrong side, DE is skipped, CODE reads 0 and UNR is set.
+When the comparator has not tripped after N1 DE clocks, CODE reads N1 - 1 and OVR is set. RST_N
+low returns the controller to AZ at any time, clears CODE, OVR and UNR and holds EOC low. The
+conversion that follows the release of RST_N is a full one, with its own auto-zero.
+
+The controller is a Mealy sequencer. Its next phase depends on the present phase, the count and
+COMP, and every output is loaded from that next phase at the same rising edge, with no clock of
+latency. COMP is read only at the rising edges that end a strobe, the last INT clock and every DE
+clock. At the edge where COMP reads 1 in DE, S_REF opens, EOC rises and CODE, OVR and UNR are
+loaded. No output is a combinational function of COMP, so a late or ringing decision never
+reaches a switch. The strobe and the half-clock releases of S_IN and S_CM depend on the phase and
+the count alone.
+
+Timing at the pins
+------------------
+
+==========================================  ==========================================
+Item                                        Value
+==========================================  ==========================================
+CLK frequency                               1 MHz (the codes scale with it; RC is sized
+                                            for 1 MHz)
+CODE, OVR, UNR valid                        from the rising edge where EOC rises until
+                                            the next conversion's EOC
+EOC high                                    exactly one clock
+LEN sampled                                 at the first rising edge of AZ
+RST_N                                       asynchronous, low active
+==========================================  ==========================================
+
+Pins
+----
+
+============  =============  ====================================================================
+Pin           Domain         Use
+============  =============  ====================================================================
+avdd, avss    3.0 to 3.6 V   analog blocks and level shifters
+dvdd          1.08 to 1.32   controller supply; its ground is avss
+              V
+vin           analog         input, VCM to VCM + 1.024 V, a plain high-impedance pin
+vcm           analog         mid-rail reference, AVDD / 2
+vrefn         analog         de-integration reference, VCM - 1.024 V
+ibias         analog         10 uA into the IP from AVDD
+clk           dvdd           1 MHz conversion clock
+rst_n         dvdd           asynchronous reset, low active
+len           dvdd           1 selects 1024 integration counts, 0 selects 64
+code9..code0  dvdd           result
+eoc           dvdd           end of conversion, one clock high
+ovr           dvdd           over-range
+unr           dvdd           input below VCM
+============  =============  ====================================================================
+
+While DVDD is below about 0.5 V every switch of the IP is held open from the AVDD side, so the
+ISFET output sees no load and neither reference is disturbed (at most a few pA flow into VIN).
+
+FIGURES

@@ -1,0 +1,102 @@
+UMBIC sweeps outside CI
+=======================
+
+Some runs are too long for CI, so they are make targets, and this page records what they printed.
+Every figure here is from simulation with the op-amp, the auto-zero switches and the preamp
+extracted from their layouts (capacitance only) and every other block a schematic with estimated
+wire loads, the same netlists that CI simulates. The tables are printed by
+scripts/sweep_table.tcl from the values.csv that each `signoff sim` leaves in its spec folder.
+
+Crossings of the ranges
+-----------------------
+
+The locked corners pair slow devices with slow passives and fast devices with fast passives,
+except ss_hot_bcs. `make crossings` runs each block's shortest bench at the other combinations
+(sweeps/crossings.toml, which adds twelve corners to the project configuration). Every corner's
+DVDD follows its AVDD end: 1.08 V at 3.0 V and 1.32 V at 3.6 V. The names give process,
+temperature, AVDD and passives.
+
+The op-amp, preamp and lag benches ran at all twelve crossings. Every row holds, so no block
+was mended and no crossing became a row of its own. Units are dB, degrees, counts and V/V.
+
+==============  ==========  ========  =====  =======  ===========  ============
+corner          opamp_gain  opamp_pm  az_pm  cff_lag  preamp_gain  preamp_range
+==============  ==========  ========  =====  =======  ===========  ============
+ss_0c_3v6_wcs   106.2       106.9     64.91  0.1209   32.76        32.15
+ss_85c_3v6_wcs  105.6       100.5     63.72  0.1002   27.34        26.99
+ss_0c_3v0_bcs   105.2       96.91     61.6   0.05478  25.67        25.28
+ss_0c_3v6_bcs   106.2       97.39     58.63  0.07206  26.44        26.06
+ss_85c_3v6_bcs  105.6       92.52     58.14  0.05953  21.82        21.61
+ff_0c_3v0_wcs   105.1       107.6     65.94  0.09216  32.23        31.37
+ff_0c_3v6_wcs   106         108.4     64.12  0.1209   33.46        32.77
+ff_85c_3v0_wcs  104.3       101.1     64.74  0.07352  26.83        26.14
+ff_85c_3v6_wcs  105.1       101.7     62.55  0.1002   27.96        27.56
+ff_0c_3v0_bcs   105.1       97.93     59.55  0.05478  26.32        25.88
+ff_85c_3v0_bcs  104.3       93.01     59.07  0.04352  21.77        21.52
+ff_85c_3v6_bcs  105.1       93.36     56.78  0.05953  22.44        22.2
+==============  ==========  ========  =====  =======  ===========  ============
+
+The comparator, trip and converter benches ran where the supply matters most for each pairing
+of device and passive corner at each temperature end. The comparator's delay is in ns and its trip
+level in mV.
+
+==============  ==========  ==========
+corner          comp_delay  comp_trip
+==============  ==========  ==========
+ss_0c_3v0_bcs   2.09        -0.0007568
+ff_0c_3v6_wcs   1.12        -0.01704
+ff_85c_3v0_wcs  1.75        -0.01016
+ff_85c_3v0_bcs  1.74        -0.004351
+==============  ==========  ==========
+
+The converter ran one 64-count conversion of VCM + 0.5 V and the power-up deck at the same four
+crossings. The codes are in counts against the unrounded ideal, the current in uA and the current
+out of VIN with DVDD at 0 in nA.
+
+==============  ====  =====  =========  ==========  =======
+corner          code  idd    pwrup_iin  pwrup_code  xfer
+==============  ====  =====  =========  ==========  =======
+ss_0c_3v0_bcs   0.25  142.7  2.19e-6    0.25        0.1161
+ff_0c_3v6_wcs   0.25  140.6  2.59e-6    0.25        0.06784
+ff_85c_3v0_wcs  0.25  140.9  0.0009212  0.25        0.1799
+ff_85c_3v0_bcs  0.25  148.2  0.0009213  0.25        0.1697
+==============  ====  =====  =========  ==========  =======
+
+The lowest VINT after auto-zero in these conversions was 1.46 V (ff_85c_3v0_bcs), far above the
+op-amp's floor near 0.25 V, since a 64-count conversion swings VINT by a sixteenth of the 1024-count
+one.
+
+These tables come from commit 98b8297 (`make crossings`), except the comparator's, which came from
+0938f89. The two commits differ only in the conversion decks' window for the lowest VINT.
+
+Limits for reference: opamp_gain at least 72 dB, opamp_pm at least 55 degrees, az_pm at least
+45 degrees, cff_lag at most 0.45 count, preamp_gain 20 to 35, preamp_range at least 20,
+comp_delay at most 100 ns, comp_trip within 0.2 mV, code at most 2 counts, xfer within 0.3
+count, pwrup_iin at most 10 nA, pwrup_code at most 2 counts. The preamp's gain at ff, 0 C,
+3.6 V with wcs passives, which read 34.3 before its tail was changed, is in the row ff_0c_3v6_wcs.
+
+Near full scale in the 1024-count mode
+--------------------------------------
+
+`make fullscale` converts VCM + 0.9 V and VCM + 1.0 V in the 1024-count mode at ss_hot_bcs (ss,
+3.0 V, 85 C, bcs passives), where RC is smallest and VINT swings furthest. The deck's stop time
+follows the code expected, and it prints the lowest VINT of the conversion.
+
+FULLSCALE
+
+Mismatch, 100 seeds
+-------------------
+
+`make mismatch` runs the offset and trip benches at tt over fixed seeds 1 to 100. CI keeps its
+own samples (10 for the offset, 30 for the trip level).
+
+MISMATCH
+
+Offset convergence
+------------------
+
+`make offset-convergence` reran the zero conversion of the offset bench at tt with reltol 1e-6,
+vntol 1e-8 and abstol 1e-15, ten times tighter than the deck's own. The figure moved by 0.77 uV
+(from -0.19983 mV), against the 10 uV that the check allows. The same run read 0.3 mV added to
+the zero conversion back as +0.30012 mV and 0.3 mV taken as -0.29938 mV. This ran on the commit
+that added the check; the tight run took 22 minutes on a loaded machine.

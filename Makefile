@@ -14,7 +14,7 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python,\
   $(shell $(python) -c 'import klayout.db' >/dev/null 2>&1 && echo $(python))))
 
-.PHONY: all netlist ctrl sim test test-ctrl logic-reset logic-bench test-logic logic flow test-flow signoff \
+.PHONY: all netlist ctrl sim test test-ctrl logic-reset logic-bench test-model test-logic logic flow test-flow signoff \
   clean test-rules rules layout plots-layout test-offset offset-convergence crossings fullscale mismatch \
   schematic-compare
 
@@ -118,12 +118,9 @@ logic-bench: rtl/umbic_ctrl.sv tests/umbic_logic_tb.sv
 	@grep -q '^failures = [0-9]*$$' build/logic/umbic_logic_tb.log || { echo "logic bench: no failures line"; exit 1; }
 
 # A failing case of the logic bench passes CI only while it is listed, with its reason, in
-# tests/cases/logic_known_misses. Without the model the bench is not run, and that passes only while
-# signoff/pending lists logic-bench.
+# tests/cases/logic_known_misses.
 test-logic: tests/cases/logic_known_misses
-	@if [ ! -f $(LOGIC_MODEL) ] && grep -q '^logic-bench ' signoff/pending; then \
-	  echo "logic bench: not run, no model at $(LOGIC_MODEL) (pending: logic-bench)"; exit 0; fi; \
-	$(MAKE) --no-print-directory logic-bench || exit 1; \
+	@$(MAKE) --no-print-directory logic-bench || exit 1; \
 	status=0; for name in $$(sed -n 's/^FAIL \([^:]*\):.*/\1/p' build/logic/umbic_logic_tb.log); do \
 	  if grep -q "^$$name " tests/cases/logic_known_misses; then echo "listed miss: $$name"; \
 	  else echo "unlisted failing case: $$name"; status=1; fi; \
@@ -208,6 +205,10 @@ fullscale: all
 mismatch: all
 	signoff sim signoff/umbic.toml offset trip --corner tt --samples 100 --out build/mismatch
 
+# Known answers of the model bench's parameter extraction; a missing or garbled input must be refused.
+test-model:
+	tclsh tests/model_known.tcl
+
 # LU.b and wide-line spacing, our own script on cases from tests/cases/rules
 test-rules:
 	@python="$(KLAYOUT_PYTHON)"; test -n "$$python" || { echo "no Python with klayout: tried $(PYTHON_EXE) /opt/eda/bin/python"; exit 1; }; \
@@ -220,7 +221,7 @@ rules:
 
 # The offset bench's known answer runs beside the sign-off; its report is printed first, so that
 # the converter's verdict stays the last line.
-test: all rules test-ctrl test-logic test-flow test-rules
+test: all rules test-ctrl test-logic test-flow test-rules test-model
 	@mkdir -p build/logs; \
 	$(MAKE) --no-print-directory test-offset > build/logs/test-offset.log 2>&1 & offset=$$!; \
 	$(MAKE) --no-print-directory signoff > build/logs/signoff.log 2>&1; status=$$?; \

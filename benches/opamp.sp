@@ -117,6 +117,8 @@ let gdb = vdb(ac1.aol)
 * A phase beyond -180 degrees wraps to a positive value and must read as a negative margin.
 let phase1 = ph(t1)*180/pi
 let phase2 = ph(t2)*180/pi
+* the integrator loop's gain and phase for the datasheet's plot, in the run's folder
+wrdata opamp_loop.dat vdb(t1) phase1
 let margin1 = (phase1 le 0)*(180 + phase1) + (phase1 gt 0)*(phase1 - 180)
 let margin2 = (phase2 le 0)*(180 + phase2) + (phase2 gt 0)*(phase2 - 180)
 

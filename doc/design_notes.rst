@@ -326,3 +326,37 @@ The reset row went unmeasured beside the logic bench
    error because the model file did not exist, and signoff then read neither figure, so
    logic_reset read as not measured. A logic bench that cannot run now prints no failures line
    and leaves the exit status to the reset test, so only its own row fails.
+
+Model
+-----
+
+The model (model/umbic_model.sv) wraps the controller, rtl/umbic_ctrl.sv unchanged, and solves the
+integrator in closed form between events: the line current through Rint with its distributed lag
+as 16 alternating modes whose charge equals the measured lag, the Cff branch as one exponential of
+its measured time constant, the op-amp as one pole in the integrator loop with its finite DC gain,
+the op-amp's floor, the residual offset after auto-zero, the source and mux resistances, the
+preamp's lag as one pole, and the comparator's trip level, read at the delayed strobe. The model
+bench (scripts/model_bench.tcl) runs its own block decks at the corner through signoff's header and
+netlist (benches/model_*.sp, benches/opamp.sp, benches/trip.sp), derives the parameters
+(scripts/model_lib.tcl), runs three 64-count transistor conversions (benches/adc64.sp at 0.25, 0.5
+and 0.75 V) and compares the model's codes with them, then ramps the model in the 1024-count
+mode. `make test-model` checks each derivation on signals with known answers in tests/cases/model.
+
+The ramp locates every one of the 1023 transitions by bisection to 1/64 LSB, from a bracket that
+moves up code by code, so the INL and DNL are read at every code and the worst code is found
+whatever the shape of the transfer; a ramp sampled at a few inputs per code could step over a
+narrow code. That takes about 8190 model conversions, 5 minutes of Icarus on one core.
+
+With the derived parameters at tt (`signoff sim signoff/umbic.toml model --corner tt`, on the tree
+that became the commit adding the model) the model and the transistors read the same codes, 16,
+31 and 47 (agree_cnt 0), and the INL was 0.18 LSB at code 5 with a DNL of 0.10 LSB; the first
+transition sat at 0.63 mV against 0.5 mV. The bench took 18 minutes with two ngspice at a time, on
+a machine loaded with seven other runs. The logic bench gives failures = 0 on the model, and the
+planted integrate-counter fault fails 15 of its cases.
+
+The model's own defaults put the first transitions late
+   Run with the default parameters written into the model (Cff's time constant 0.55 us against
+   the derived 2.19 us, and a line lag of 3.3 us against 3.03 us), the ramp put code 1's
+   transition at 2.06 mV and gave an INL of 1.46 LSB at code 17. The defaults are only
+   placeholders; the bench always overrides every one of them from the corner's block decks, and
+   with those the low codes sit within 0.15 LSB of their place.

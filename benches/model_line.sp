@@ -1,0 +1,93 @@
+UMBIC model parameters of the integrator's passives and the input mux
+* Rint, its own lag and the Cff branch from a DE-sized step of U into a held summing node, Cint from
+* a current ramp, and the mux's on-resistance at each of its three inputs.
+
+.include $ROOT/spice/rint.spice
+.include $ROOT/spice/cff.spice
+
+.param vcm={vdd/2} vrefn={vdd/2-1.024}
+
+* U steps from VCM to VREFN through 3 kOhm, roughly the mux's on-resistance
+vstep us 0 pwl(0 {vcm} 2u {vcm} 2.005u {vrefn})
+rmux us u 3k
+
+* N held at VCM, one current probe for the line alone and one for the line with Cff
+vcm vg 0 {vcm}
+xbare u nbare 0 rint
+vbare nbare vg 0
+xline u nline 0 rint
+xcff u nline 0 cff
+vline nline vg 0
+
+* Cint, four plates as in the integrator, charged by 100 nA from 50 us on
+xci1 ci 0 cap_cmim w=100e-6 l=100e-6 m=1
+xci2 ci 0 cap_cmim w=100e-6 l=100e-6 m=1
+xci3 ci 0 cap_cmim w=100e-6 l=100e-6 m=1
+xci4 ci 0 cap_cmim w=100e-6 l=100e-6 m=1
+icharge 0 ci pwl(0 0 50u 0 50.001u 100n)
+rhold ci vg 1e15
+
+* the mux with one switch closed in each copy, 100 nA through it into U
+vavdd avdd 0 {vdd}
+vlow low 0 0
+vhigh high 0 {vdd}
+vinput input 0 {vcm+0.5}
+vref ref 0 {vrefn}
+xmuxin input ref vg uin high low low high low high avdd 0 inmux
+xmuxref input ref vg uref low high high low low high avdd 0 inmux
+xmuxcm input ref vg ucm low high low high high low avdd 0 inmux
+iin uin 0 100n
+iref uref 0 100n
+icm ucm 0 100n
+
+.option method=gear reltol=1e-5 abstol=1e-16
+.control
+tran 5n 60u 0 20n
+
+* a failed measure keeps its old value, so start from none
+let ibefore = 0
+let iafter = 0
+meas tran ibefore find i(vbare) at=1.9u
+meas tran iafter find i(vbare) at=41.9u
+let istep = iafter - ibefore
+if abs(istep) < 1e-9
+  echo "error: no current step through Rint"
+  quit 1
+end
+let ustep = -1.024
+
+* Charge that the bare line delivers late, and the charge that the Cff branch adds, with its first
+* moment about the step
+let qideal = integ((time gt 2.0025u) * istep)
+let late_bare = qideal - integ(i(vbare) - ibefore)
+let branch = i(vline) - i(vbare)
+let qbranch = integ(branch)
+let tbranch = integ(branch * (time - 2.0025u))
+meas tran late_q find late_bare at=41.9u
+meas tran branch_q find qbranch at=41.9u
+meas tran branch_moment find tbranch at=41.9u
+
+* Cint's ramp over 6 us at 100 nA
+meas tran cint_v1 find v(ci) at=52u
+meas tran cint_v2 find v(ci) at=58u
+let cint_dv = cint_v2 - cint_v1
+
+* mux drops at 100 nA
+meas tran uin_v find v(uin) at=1u
+meas tran uref_v find v(uref) at=1u
+meas tran ucm_v find v(ucm) at=1u
+let drop_in = v(input)[0] - uin_v
+let drop_ref = v(ref)[0] - uref_v
+let drop_cm = v(vg)[0] - ucm_v
+
+echo "ustep_v = $&ustep"
+echo "istep_a = $&istep"
+echo "late_q_c = $&late_q"
+echo "branch_q_c = $&branch_q"
+echo "branch_moment_cs = $&branch_moment"
+echo "cint_dv_v = $&cint_dv"
+echo "mux_drop_in_v = $&drop_in"
+echo "mux_drop_ref_v = $&drop_ref"
+echo "mux_drop_cm_v = $&drop_cm"
+.endc
+.end

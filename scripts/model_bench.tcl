@@ -1,0 +1,230 @@
+#!/usr/bin/env tclsh
+# UMBIC model bench: block decks at signoff's corner, the model's parameters, three transistor
+# conversions against the model, and the model's 1024-count ramp
+#
+# usage: tclsh scripts/model_bench.tcl [-j JOBS]   (run by signoff, from the project's root)
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts model_lib.tcl]
+
+set jobs 1
+if {[lindex $argv 0] eq "-j"} {
+    set jobs [lindex $argv 1]
+}
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts "error: $name is not set; the model bench runs under signoff"
+        exit 1
+    }
+}
+set work $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set started [clock seconds]
+
+# The deck with its includes inlined, signoff's header and netlist at the top, and parameters
+# appended after the deck's own so that they win. d_cosim gets a short link to the controller.
+proc inline {path} {
+    global root
+    set channel [open $path]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set body {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.include\s+\$ROOT/(\S+)} $line -> relative]} {
+            lappend body {*}[inline [file join $root $relative]]
+        } else {
+            lappend body $line
+        }
+    }
+    return $body
+}
+
+proc write_deck {name source parameters} {
+    global root work env
+    set folder [file join $work $name]
+    file mkdir $folder
+    set lines [inline [file join $root $source]]
+    set deck [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
+        if {[string first {$ROOT/build/ctrl/umbic_ctrl.vvp} $line] >= 0} {
+            file delete [file join $folder ctrl.vvp]
+            file link -symbolic [file join $folder ctrl.vvp] [file join $root build ctrl umbic_ctrl.vvp]
+            set line [string map [list {$ROOT/build/ctrl/umbic_ctrl.vvp} ./ctrl.vvp] $line]
+        }
+        lappend deck [string map [list {$ROOT} $root] $line]
+    }
+    dict for {parameter value} $parameters {
+        lappend deck ".param $parameter=$value"
+    }
+    lappend deck ".end"
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join $deck "\n"]
+    close $channel
+    return $folder
+}
+
+# ngspice runs, at most $jobs at once, one thread each
+proc run_decks {runs} {
+    global jobs pending failed
+    set queue $runs
+    set pending 0
+    set failed {}
+    while {[llength $queue] > 0 || $pending > 0} {
+        while {[llength $queue] > 0 && $pending < $jobs} {
+            set folder [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set channel [open |[list sh -c "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1"] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list deck_done $channel $folder]
+            incr pending
+        }
+        vwait pending
+    }
+    return $failed
+}
+
+proc deck_done {channel folder} {
+    global pending failed
+    read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend failed "[file tail $folder]: ngspice failed ($message)"
+    }
+    incr pending -1
+}
+
+# every run's figures; an error line or a failed run stops the bench
+proc figures_of {folder} {
+    set log [file join $folder run.log]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(error|Error|ERROR)\M} $line]} {
+            error "[file tail $folder]: $line"
+        }
+    }
+    return [read_figures $log]
+}
+
+proc fail {message} {
+    puts "error: $message"
+    exit 1
+}
+
+# Block decks and the three transistor conversions, the longest first so that two at a time
+# finish together
+set vsigs {0.25 0.5 0.75}
+set runs [list [write_deck trip benches/trip.sp {}]]
+foreach vsig $vsigs {
+    lappend runs [write_deck adc64_$vsig benches/adc64.sp [dict create vsig $vsig]]
+}
+foreach {name source} {
+    offset benches/model_offset.sp
+    line benches/model_line.sp
+    opamp benches/opamp.sp
+    floor benches/model_floor.sp
+    preamp_lag benches/model_preamp_lag.sp
+    strobe benches/model_strobe.sp
+} {
+    lappend runs [write_deck $name $source {}]
+}
+set failures [run_decks $runs]
+if {[llength $failures] > 0} {
+    fail [join $failures "; "]
+}
+
+# parameters
+if {[catch {
+    set parameters [dict create VCM_V [expr {$vdd / 2.0}]]
+    set parameters [dict merge $parameters \
+        [derive_line [figures_of [file join $work line]]] \
+        [derive_opamp [figures_of [file join $work opamp]]] \
+        [derive_floor [read_table [file join $work floor model_floor.txt]] [expr {$vdd / 2.0}]] \
+        [derive_offset [figures_of [file join $work offset]]] \
+        [derive_trip [figures_of [file join $work trip]]] \
+        [derive_preamp_lag [read_table [file join $work preamp_lag model_preamp_lag.txt]]] \
+        [derive_strobe [figures_of [file join $work strobe]]]]
+    figures_of [file join $work floor]
+    figures_of [file join $work preamp_lag]
+} message]} {
+    fail $message
+}
+
+set channel [open [file join $work model_parameters.csv] w]
+puts $channel "parameter,value"
+dict for {name value} $parameters {
+    puts "model_[string tolower $name] = $value"
+    puts $channel "$name,$value"
+}
+close $channel
+
+# the model with this corner's parameters
+set params_file [file join $work model_params.svh]
+set channel [open $params_file w]
+set overrides {}
+dict for {name value} $parameters {
+    lappend overrides ".$name\([format %.9g $value]\)"
+}
+puts $channel "`define MODEL_PARAMS [join $overrides {, }]"
+close $channel
+set vvp [file join $work umbic_model_tb.vvp]
+if {[catch {exec iverilog -g2012 -o $vvp $params_file [file join $root rtl umbic_ctrl.sv] \
+        [file join $root model umbic_model.sv] [file join $root model umbic_model_tb.sv]} message]} {
+    fail "model did not compile: $message"
+}
+
+# agreement in the 64-count mode
+if {[catch {exec vvp -n $vvp +vsig=[join $vsigs ,] 2>@1} output]} {
+    fail "model conversions failed: $output"
+}
+set pairs {}
+foreach vsig $vsigs {
+    if {![regexp "model vsig = $vsig code = (\\d+)" $output -> model]} {
+        fail "no model code for vsig $vsig"
+    }
+    if {[catch {figures_of [file join $work adc64_$vsig]} conversion]
+            || [catch {figure $conversion code} transistor]} {
+        fail "transistor conversion at vsig $vsig: $conversion"
+    }
+    set transistor [expr {int(round($transistor))}]
+    set label [string map {. p} $vsig]
+    puts "code_model_$label = $model"
+    puts "code_transistor_$label = $transistor"
+    lappend pairs [list $model $transistor]
+
+    # the crossing against a rounding converter, printed beside the codes and judged by no row
+    if {[regexp "model vsig = $vsig xfer = (\\S+)" $output -> xfer]} {
+        puts "xfer_model_$label = $xfer"
+    }
+    if {[dict exists $conversion xfer_cnt]} {
+        puts "xfer_transistor_$label = [dict get $conversion xfer_cnt]"
+    }
+}
+puts "agree_cnt = [worst_disagreement $pairs]"
+
+# The ramp locates every transition of the 1024-count mode by bisection (see the testbench).
+set csv [file join $work model_inl.csv]
+if {[catch {exec vvp -n $vvp +ramp +csv=$csv 2>@1} output]} {
+    fail "model ramp failed: $output"
+}
+set ramp [dict create]
+foreach line [split $output "\n"] {
+    if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
+        dict set ramp $name $value
+    }
+}
+if {[catch {
+    puts "inl_lsb = [expr {abs([figure $ramp inl_signed_lsb])}]"
+    puts "inl_code = [figure $ramp inl_code]"
+    puts "dnl_lsb = [expr {abs([figure $ramp dnl_signed_lsb])}]"
+    puts "dnl_code = [figure $ramp dnl_code]"
+    puts "first_transition_mv = [figure $ramp first_transition_mv]"
+    puts "last_transition_mv = [figure $ramp last_transition_mv]"
+    puts "ramp_conversions = [figure $ramp conversions]"
+} message]} {
+    fail $message
+}
+puts "bench_minutes = [format %.1f [expr {([clock seconds] - $started) / 60.0}]]"

@@ -354,9 +354,11 @@ transition sat at 0.63 mV against 0.5 mV. The bench took 18 minutes with two ngs
 a machine loaded with seven other runs. The logic bench gives failures = 0 on the model, and the
 planted integrate-counter fault fails 15 of its cases.
 
-The model's own defaults put the first transitions late
-   Run with the default parameters written into the model (Cff's time constant 0.55 us against
-   the derived 2.19 us, and a line lag of 3.3 us against 3.03 us), the ramp put code 1's
-   transition at 2.06 mV and gave an INL of 1.46 LSB at code 17. The defaults are only
-   placeholders; the bench always overrides every one of them from the corner's block decks, and
-   with those the low codes sit within 0.15 LSB of their place.
+The model's first defaults put the first transitions late
+   Run with the defaults first written into the model (Cff's time constant 0.55 us against the
+   derived 2.19 us, and a line lag of 3.3 us against 3.03 us), the ramp put code 1's transition at
+   2.06 mV and gave an INL of 1.46 LSB at code 17. The cause was the Cff branch's charge arriving
+   far ahead of the line's lag in those guesses. The defaults are now the parameters that the
+   bench derived at tt, and the model run alone with them gives the tt ramp again (INL 0.18 LSB at
+   code 5). The bench still overrides every parameter from the corner's own block decks; the
+   defaults serve the logic bench, which runs the model without a corner.

@@ -6,21 +6,22 @@
 // in the integrator loop, and the preamp as one pole ahead of the latch. The comparator decides at the
 // strobe, delayed by the delay cell, and its held decision goes back to the controller.
 module umbic_model #(
+    // Defaults: the parameters that the model bench derived at tt; the bench overrides every one
     // integrator
     parameter real RINT_OHM = 25.0e6,
-    parameter real CINT_F = 60.0e-12,
-    parameter real LINE_LAG_S = 3.3e-6,
-    parameter real CFF_F = 0.133e-12,
-    parameter real CFF_TAU_S = 0.55e-6,
+    parameter real CINT_F = 60.06e-12,
+    parameter real LINE_LAG_S = 3.03e-6,
+    parameter real CFF_F = 0.1213e-12,
+    parameter real CFF_TAU_S = 2.19e-6,
     parameter real OPAMP_GAIN = 1.9e5,
-    parameter real LOOP_UGF_HZ = 1.0e6,
-    parameter real VINT_FLOOR_V = 0.25,
-    parameter real VOS_V = 0.0,
+    parameter real LOOP_UGF_HZ = 0.99e6,
+    parameter real VINT_FLOOR_V = 0.072,
+    parameter real VOS_V = -22.0e-6,
 
     // comparator and strobe
-    parameter real TRIP_V = 0.0,
-    parameter real PREAMP_TAU_S = 0.12e-6,
-    parameter real STROBE_DELAY_S = 0.34e-6,
+    parameter real TRIP_V = -8.8e-6,
+    parameter real PREAMP_TAU_S = 0.203e-6,
+    parameter real STROBE_DELAY_S = 0.341e-6,
 
     // references and sources
     parameter real VCM_V = 1.65,
@@ -28,9 +29,9 @@ module umbic_model #(
     parameter real RSRC_VIN_OHM = 10.0e3,
     parameter real RSRC_REF_OHM = 1.0e3,
     parameter real RSRC_CM_OHM = 1.0e3,
-    parameter real RMUX_IN_OHM = 3.0e3,
-    parameter real RMUX_REF_OHM = 3.0e3,
-    parameter real RMUX_CM_OHM = 3.0e3
+    parameter real RMUX_IN_OHM = 1.0e3,
+    parameter real RMUX_REF_OHM = 0.43e3,
+    parameter real RMUX_CM_OHM = 0.69e3
 ) (
     input  logic       clk,
     input  logic       rst_n,

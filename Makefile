@@ -15,7 +15,7 @@ KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python,
   $(shell $(python) -c 'import klayout.db' >/dev/null 2>&1 && echo $(python))))
 
 .PHONY: all netlist ctrl sim test test-ctrl logic-reset logic-bench test-model test-logic logic flow test-flow signoff \
-  clean test-rules rules layout plots-layout test-offset offset-convergence crossings fullscale mismatch \
+  clean test-rules rules layout plots-layout test-offset offset-convergence crossings fullscale mismatch plots \
   schematic-compare
 
 all: netlist ctrl layout
@@ -202,8 +202,32 @@ fullscale: all
 	signoff sim sweeps/fullscale.toml fullscale --corner ss_hot_bcs --at vsig=0.9,1.0 --out build/fullscale
 
 # 100 fixed seeds of the residual offset and of the comparator's trip level at tt.
+# The two benches run side by side, each in its own folder, on MISMATCH_JOBS cores between them.
+MISMATCH_JOBS ?= 5 2
 mismatch: all
-	signoff sim signoff/umbic.toml offset trip --corner tt --samples 100 --out build/mismatch
+	signoff sim signoff/umbic.toml offset --corner tt --samples 100 -j $(word 1,$(MISMATCH_JOBS)) \
+	  --out build/mismatch/offset & offset=$$!; \
+	signoff sim signoff/umbic.toml trip --corner tt --samples 100 -j $(word 2,$(MISMATCH_JOBS)) \
+	  --out build/mismatch/trip; status=$$?; wait $$offset && exit $$status
+
+# The datasheet's curves: the op-amp's loop gain at tt, the model's transfer and INL at its worst
+# corner, and the histograms of `make mismatch`, drawn by doc/plots.py with matplotlib, which is
+# installed from PyPI into build/plotenv. PLOT_RUN is the sign-off run that holds the op-amp's and
+# the model's files; MODEL_CORNER names the corner of the largest INL.
+PLOT_RUN ?= build/signoff/umbic
+MODEL_CORNER ?= tt
+build/plotenv/bin/python:
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install -q matplotlib
+
+plots: build/plotenv/bin/python
+	build/plotenv/bin/python doc/plots.py loop $(PLOT_RUN)/spec/opamp/tt/opamp_loop.dat doc/opamp_loop.png
+	build/plotenv/bin/python doc/plots.py inl $(PLOT_RUN)/spec/model/$(MODEL_CORNER)/model_inl.csv \
+	  $(MODEL_CORNER) doc/model_inl.png
+	build/plotenv/bin/python doc/plots.py hist build/mismatch/offset/spec/values.csv offset_mc -2 2 \
+	  "Residual offset" doc/offset_hist.png
+	build/plotenv/bin/python doc/plots.py hist build/mismatch/trip/spec/values.csv comp_trip_mc -0.2 0.2 \
+	  "Comparator trip level minus VINT0" doc/trip_hist.png
 
 # Known answers of the model bench's parameter extraction; a missing or garbled input must be refused.
 test-model:

@@ -88,4 +88,74 @@ unr           dvdd           input below VCM
 While DVDD is below about 0.5 V every switch of the IP is held open from the AVDD side, so the
 ISFET output sees no load and neither reference is disturbed (at most a few pA flow into VIN).
 
-FIGURES
+Figures
+-------
+
+Every row of the specification and every row the project added is run by `signoff run` at the five
+locked corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C), ss_hot_bcs (3.0 V,
+85 C, bcs passives) and ff_cold (3.6 V, 0 C), with wcs passives beside ss devices and bcs beside ff,
+unless the row names its own corners. The op-amp, the auto-zero switches and the preamp enter every
+converter bench as their extracted layouts (capacitance only); the other blocks are schematics with
+estimated wire loads. In the Source column "extracted" means a run with those three cells extracted
+and "schematic" one with every cell from its schematic. The rows inl and model_agree come from the
+model, whose parameters the model bench derives from its own block decks at the same corner.
+
+.. include:: figures.rst
+
+@@FIGURE_NOTES@@
+
+Linearity
+---------
+
+INL and DNL are read on the model in the 1024-count mode, with the parameters that the model bench
+derived at each corner. The bench locates all 1023 transitions by bisection to 1/64 LSB, so every
+code is measured and none can be stepped over; INL is taken against the line through the first and
+last transitions. The model is checked against the transistors at every corner by model_agree,
+three 64-count conversions at 0.25, 0.5 and 0.75 V above VCM.
+
+@@LINEARITY@@
+
+.. image:: model_inl.png
+
+Mismatch
+--------
+
+@@MISMATCH@@
+
+.. image:: offset_hist.png
+
+.. image:: trip_hist.png
+
+Op-amp
+------
+
+.. image:: opamp_loop.png
+
+The integrator loop's gain and phase at tt with the extracted op-amp, from the op-amp bench of
+@@RUN@@.
+
+Supply current
+--------------
+
+@@SUPPLY@@
+
+Noise
+-----
+
+@@NOISE@@
+
+Area
+----
+
+@@AREA@@
+
+Layout
+------
+
+The three drawn cells, from the Magic scripts in layout/ (`make plots-layout`):
+
+.. image:: opamp_layout.png
+
+.. image:: azsw_layout.png
+
+.. image:: preamp_layout.png

@@ -51,8 +51,9 @@ RESULTS_TABLE
 
 Rows marked project are the project's own, added where a review found a case that no row of the
 specification covered. The noise estimate covers the integrator in the INT phase, weighted by the
-1.024 ms window from 10 Hz up, with kT/C of the 30 pF auto-zero capacitor in quadrature. The
-model is not written, so no figure comes from it yet.
+1.024 ms window from 10 Hz up, with kT/C of the 30 pF auto-zero capacitor in quadrature. INL and
+the model's agreement come from the real-number model in model/, whose parameters the model bench
+derives at each corner from its own block decks; see the UMBIC design notes, section Model.
 
 ## Use
 
@@ -62,6 +63,9 @@ model is not written, so no figure comes from it yet.
     make crossings    # each block's shortest bench at the crossings of the ranges (outside CI)
     make fullscale    # 1024-count conversions at 0.9 and 1.0 V at ss_hot_bcs (outside CI)
     make mismatch     # 100 fixed seeds of the offset and the trip level at tt (outside CI)
+    make plots        # the datasheet's curves, from a sign-off run and the mismatch run
+    make test-model   # known answers of the model's parameter extraction
+    make logic-bench  # the controller around the model, self-checking, in Icarus
     make offset-convergence   # the offset figure at ten times tighter tolerances (outside CI)
     make plots-layout # the layout pictures in doc/
     make schematic-compare BASE=REV   # the leaf sheets against those of revision REV, by Netgen (outside CI)
@@ -79,15 +83,18 @@ sweeps outside CI and what they printed are recorded in doc/sweeps.rst.
 | xschem | netlists of the leaf cells into build/xschem |
 | Magic | the drawn cells, from the Tcl scripts in layout/ |
 | KLayout's Python module ($PYTHON_EXE) | the project's rule script, the nSD layer that Magic leaves off rhigh, layout plots |
-| Icarus Verilog (iverilog, vvp, ivlng for d_cosim) | the controller and its tests |
+| Icarus Verilog (iverilog, vvp, ivlng for d_cosim) | the controller and its tests, the model and the logic bench |
+| matplotlib, from PyPI into build/plotenv | the datasheet's curves (`make plots` only, outside CI) |
 | tclsh | the offset bench's known-answer check |
 | signoff | the project's sign-off: it runs the benches at the specification's corners, judges every row, and runs DRC, LVS and extraction of the drawn cells |
 | Netgen | the leaf sheets' netlists against an earlier revision's, with the kit's setup |
+| Yosys, OpenROAD and the ORFS flow in $FLOW_HOME | the controller through the stock flow on sg13g2_stdcell (`make flow`) |
 | GNU make | the build |
 
-Scripts are Tcl except three short Python scripts on KLayout's database module: the rule script
-(scripts/rules.py) and its tests, the nSD step for rhigh (layout/rhigh_nsd.py) and the layout plot
-(doc/layout_plot.py). Tcl has no layout-geometry library on this machine.
+Scripts are Tcl except four short Python scripts: three on KLayout's database module, the rule
+script (scripts/rules.py) and its tests, the nSD step for rhigh (layout/rhigh_nsd.py) and the layout
+plot (doc/layout_plot.py), and one for the datasheet's curves (doc/plots.py, on matplotlib). Tcl has no
+layout-geometry or plotting library on this machine, and no gnuplot is installed.
 
 ## Pins
 

@@ -28,7 +28,9 @@ cload qd 0 20f
 
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8
 .control
-tran 2n 16u 0 2n
+* The stop time is off the 2 ns grid: stopping at 16 us failed with "timestep too small" at the
+* last point at ss_hot_bcs.
+tran 2n 16.25u 0 2n
 linearize v(xcmp.xlat.gn) v(xcmp.xlat.gp)
 let diff = v(xcmp.xlat.gn) - v(xcmp.xlat.gp)
 let after = time - 10u

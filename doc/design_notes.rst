@@ -362,3 +362,13 @@ The model's first defaults put the first transitions late
    bench derived at tt, and the model run alone with them gives the tt ramp again (INL 0.18 LSB at
    code 5). The bench still overrides every parameter from the corner's own block decks; the
    defaults serve the logic bench, which runs the model without a corner.
+
+The comparator-lag deck stopped on "timestep too small" at ss_hot_bcs
+   The first run of the model bench at ff_cold and ss_hot_bcs converted at both, but at
+   ss_hot_bcs the comparator-lag deck (benches/model_preamp_lag.sp) ended with "timestep too
+   small" at exactly its stop time of 16 us, on the DVDD source's branch, after every figure had
+   been measured; ngspice then exited non-zero and the bench stopped, as it must. The stop time
+   sat on the deck's 2 ns step grid. At 16.25 us the same deck runs through, and all of the
+   model bench's short decks (line, floor, opamp, comparator lag, strobe) then ran at all five
+   corners with the extracted cells, each exiting 0. The model at ss_hot_bcs with the derived
+   parameters read the transistors' codes (16, 31, 47) and gave an INL of 0.13 LSB.

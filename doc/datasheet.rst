@@ -147,7 +147,32 @@ Noise
 Area
 ----
 
-@@AREA@@
+The three drawn cells are measured by the sign-off on their layouts (clean-clone CI of commit
+3d6e47e, each cell's own configuration). Everything else is an estimate from the schematics, since
+it is not drawn: each capacitor's plates with 5 um around them, each resistor's length at a 2 um
+pitch, and about 90 um2 for each of the 149 devices in the other leaf cells, which is the
+auto-zero switches' own area for each of their 8 devices.
+
+==========================================  ==============================  ============  ==========
+Part                                        Made of                         Area (um2)    Source
+==========================================  ==============================  ============  ==========
+Op-amp with its Miller capacitor            drawn cell                      43,043        layout
+Auto-zero switches                          drawn cell                      739           layout
+Preamp                                      drawn cell                      18,416        layout
+Cint, 60 pF                                 4 cmim 100 x 100 um             44,100        estimate
+CAZ, 30 pF                                  2 cmim 100 x 100 um             22,050        estimate
+Coos, 2 x 2 pF                              2 cmim 36.5 x 36.5 um           3,450         estimate
+Rint, 25 MOhm                               7,720 um of 0.5 um rhigh        15,440        estimate
+Cff                                         1,880 um of rhigh in series,    6,400         estimate
+                                            1,276 um strip over its well
+Mux, latch, level shifters, bias, delay,    149 devices                     13,400        estimate
+DVDD sense
+Controller                                  sg13g2_stdcell, stock flow      @@CTRL_AREA@@  flow
+**Whole IP**                                                                @@TOTAL_AREA@@  estimate
+==========================================  ==============================  ============  ==========
+
+The whole IP's figure is the sum above, without the wiring between blocks or the guard space
+around the analog core; a floorplan would add to it.
 
 Layout
 ------

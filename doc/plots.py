@@ -57,7 +57,7 @@ def inl(path, corner, png):
         raise SystemExit(f"{path}: {len(code)} transitions, not 1023")
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
     top.plot(code, error, color="tab:blue", linewidth=0.8)
-    top.set_ylabel("transition - (k - 0.5) mV\n(LSB)")
+    top.set_ylabel("transition - (k - 0.5) mV,\nin LSB")
     top.grid(True, linewidth=0.3)
     bottom.plot(code, inl_lsb, color="tab:blue", linewidth=0.8, label="INL")
     bottom.plot(code[:-1], dnl_lsb[:-1], color="tab:orange", linewidth=0.6, label="DNL")
@@ -85,9 +85,14 @@ def hist(path, row, lo, hi, title, png):
         raise SystemExit(f"{path}: no samples of {row}")
     fig, axis = plt.subplots(figsize=SIZE)
     axis.hist(values, bins=25, color="tab:blue")
-    for limit in (lo, hi):
+    # The limits are drawn where they fall inside the samples' own span, and named otherwise.
+    span = max(values) - min(values)
+    left, right = min(values) - 0.1 * span, max(values) + 0.1 * span
+    shown = [limit for limit in (lo, hi) if left <= limit <= right]
+    for limit in shown:
         axis.axvline(limit, color="tab:red", linewidth=0.8)
-    axis.set_xlabel(f"{row} ({unit})")
+    axis.set_xlim(min([left] + shown), max([right] + shown))
+    axis.set_xlabel(f"{row} ({unit}); limits {lo:g} to {hi:g} {unit}")
     axis.set_ylabel("seeds")
     axis.set_title(f"{title}, {len(values)} seeds at tt")
     axis.grid(True, linewidth=0.3)

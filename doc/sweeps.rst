@@ -82,7 +82,21 @@ Near full scale in the 1024-count mode
 3.0 V, 85 C, bcs passives), where RC is smallest and VINT swings furthest. The deck's stop time
 follows the code expected, and it prints the lowest VINT of the conversion.
 
-FULLSCALE
+Not yet recorded: no full-scale conversion has finished. Each 1024-count conversion near full
+scale simulates about 2.1 ms with the controller in d_cosim and needs roughly 85 minutes of one
+core. Three runs were made:
+
+- On commit 98b8297, with the bench's limit of 90 minutes, beside the 100-seed mismatch runs:
+  cut off when the machine was restarted, after 57 minutes of a core in 66 minutes.
+- On commit 1fc896c, 90 minutes, beside the mismatch runs and the model bench: both conversions
+  had used about 70 minutes of a core when the limit stopped them.
+- With a limit of 200 minutes (commit 3d6e47e), started at low priority beside the clean-clone CI
+  run: after 70 minutes it had had 5 minutes of a core, and it was stopped to leave the cores to
+  CI.
+
+The lowest VINT near full scale therefore stays open, listed as fullscale-1024 in the pending
+list. The op-amp's floor that it is held against is in the model bench's parameters
+(model_vint_floor_v, 0.064 to 0.096 V above AVSS over the corners run so far).
 
 Mismatch, 100 seeds
 -------------------
@@ -90,7 +104,26 @@ Mismatch, 100 seeds
 `make mismatch` runs the offset and trip benches at tt over fixed seeds 1 to 100. CI keeps its
 own samples (10 for the offset, 30 for the trip level).
 
-MISMATCH
+Residual offset (offset bench, vos_mv): the 100-seed run did not finish. It ran on commit 1fc896c
+with five seeds at a time at low priority, and seeds 1 to 24 finished in about 90 minutes. Seeds
+25 to 34 then ran beside the clean-clone CI run, were left a small share of the cores and were
+stopped by the bench's 30-minute limit, and the run was stopped there. Each seed needs about 8
+minutes of a core. The 24 seeds read, from each seed's own ngspice log:
+
+=====  ========  =========  ========  =======
+Seeds  Least     Greatest   Mean      Sd
+=====  ========  =========  ========  =======
+24     -0.2037   -0.1961    -0.1992   0.0020
+=====  ========  =========  ========  =======
+
+(mV; the limit is 2 mV either way, the stretch goal 0.5 mV.) The residual offset is almost all
+systematic, about -0.2 mV at every seed, and mismatch moves it by a few microvolts only, as
+expected once the op-amp's and the preamp's own offsets are stored; the seeds do not say which
+switch or charge sets the systematic part. The 100-seed offset run stays open as mismatch-100 in the pending list.
+
+TRIP_MISMATCH
+
+doc/offset_hist.png and doc/trip_hist.png are these samples, drawn by doc/plots.py.
 
 Offset convergence
 ------------------

@@ -96,7 +96,8 @@ core. Three runs were made:
 
 The lowest VINT near full scale therefore stays open, listed as fullscale-1024 in the pending
 list. The op-amp's floor that it is held against is in the model bench's parameters
-(model_vint_floor_v, 0.064 to 0.096 V above AVSS over the corners run so far).
+(model_vint_floor_v, 0.064 V at ff_cold to 0.096 V at ss_hot and ss_hot_bcs, above AVSS, in the
+clean-clone CI run of commit 3d6e47e).
 
 Mismatch, 100 seeds
 -------------------
@@ -121,7 +122,19 @@ systematic, about -0.2 mV at every seed, and mismatch moves it by a few microvol
 expected once the op-amp's and the preamp's own offsets are stored; the seeds do not say which
 switch or charge sets the systematic part. The 100-seed offset run stays open as mismatch-100 in the pending list.
 
-TRIP_MISMATCH
+Comparator trip level (trip bench, trip_mv, row comp_trip_mc): all 100 seeds finished, on commit
+1fc896c with two seeds at a time (`signoff sim signoff/umbic.toml trip --corner tt --samples 100
+-j 2`, the second half of `make mismatch`), with the preamp extracted:
+
+============  ====  =======  =======  ========  =========  ======
+row           unit  samples  least    greatest  mean       sd
+============  ====  =======  =======  ========  =========  ======
+comp_trip_mc  mV    100      -0.1366  0.111     -0.007289  0.0564
+============  ====  =======  =======  ========  =========  ======
+
+Every seed is within the 0.2 mV limit; the worst is seed 15, the same seed that is worst among
+CI's thirty. The table was made by `tclsh scripts/sweep_table.tcl samples values.csv
+comp_trip_mc` on that run's values.
 
 doc/offset_hist.png and doc/trip_hist.png are these samples, drawn by doc/plots.py.
 

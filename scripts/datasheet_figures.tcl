@@ -53,12 +53,21 @@ proc netlists {config} {
     return $result
 }
 
-# The source of a row: the model for the model's rows, else the netlists it ran on
+# The source of a row. signoff names the top netlist of every converter bench "schematic"; in this
+# configuration the op-amp, the auto-zero switches and the preamp enter those benches extracted.
 proc source_of {row figure_netlists} {
-    if {$row in {model_agree inl}} {
-        return "model, parameters from block decks on [join $figure_netlists { and }]"
+    switch -- $row {
+        model_agree - inl {
+            return "model, parameters from its block decks (three cells extracted)"
+        }
+        logic_bench - logic_reset {return "Icarus: controller RTL and model"}
+        flow_violations - flow_setup - flow_hold {return "stock ORFS flow, sg13g2_stdcell"}
+        cff_lag {return "schematic of Rint and Cff"}
     }
-    return [join $figure_netlists " and "]
+    if {$figure_netlists ne "schematic"} {
+        fail "row $row ran on netlists '$figure_netlists', which this script does not name"
+    }
+    return "transistors; three cells extracted"
 }
 
 set lines {}

@@ -38,19 +38,39 @@ which cancels the op-amp's and the preamp's lag and centres the transfer on k - 
 
 ## Results
 
-The figures are in the datasheet's tables once it is written; until then they stand in
-doc/sweeps.rst and in the sign-off report. Every locked row, the project's rows and the drawn cells'
-configurations are run by `signoff run` in CI at the five locked corners, tt (3.3 V, 27 C), ss_hot
-(3.0 V, 85 C), ss_cold (3.0 V, 0 C), ss_hot_bcs (3.0 V, 85 C, bcs passives) and ff_cold (3.6 V, 0 C),
-with wcs passives beside ss devices and bcs beside ff. The op-amp, the auto-zero switches and the
-preamp enter every converter bench as their extracted layouts (capacitance only); the other blocks
-are schematics with estimated wire loads. Mismatch samples are fixed seeds at tt. The noise figure
-is an estimate.
+The datasheet (doc/datasheet.rst) holds every figure with its limit, worst corner and source, and
+the area, supply current, noise estimate, linearity and plots. The main figures, from the
+clean-clone CI run of commit 3d6e47e (`signoff run`, with the op-amp, the auto-zero switches and
+the preamp extracted, capacitance only, and the other cells from their schematics), and beside
+them the same benches at tt with every cell from its schematic (`signoff sim signoff/umbic.toml
+BENCH --corner tt --schematic` on the same tree):
 
-RESULTS_TABLE
+| Figure | Limit | tt, extracted | Worst of five corners, extracted | tt, schematic | Bench |
+|---|---|---|---|---|---|
+| Residual offset | within 2 mV | -0.200 mV | -0.200 mV (ff_cold) | -0.145 mV | offset |
+| Residual offset, 10 seeds | within 2 mV | -0.204 to -0.197 mV | (tt only) | not run | offset |
+| Op-amp DC gain | at least 72 dB | 105.6 dB | 104.7 dB (ss_hot) | 105.6 dB | opamp |
+| Integrator loop phase margin | at least 55 deg | 100.5 deg | 92.2 deg (ss_hot_bcs) | 101.5 deg | opamp |
+| Auto-zero loop phase margin | at least 45 deg | 62.0 deg | 57.6 deg (ff_cold) | 62.7 deg | opamp |
+| Comparator decision, 1 mV | at most 100 ns | 1.52 ns | 2.36 ns (ss_hot) | 1.52 ns | comp |
+| Comparator trip minus VINT0 (project) | within 0.2 mV | -0.009 mV | -0.012 mV (ss_cold) | +0.013 mV | trip |
+| Trip, 30 seeds (project) | within 0.2 mV | -0.137 to 0.111 mV | (tt only) | not run | trip |
+| Noise, estimate | at most 50 uV rms | 18.7 uV | 20.7 uV (ss_hot) | 18.7 uV | noise |
+| Code error, 64 counts | at most 1 (tt), 2 | 0.375 | 0.375 (tt) | not run | adc64 |
+| Transfer centring (project) | within 0.3 count | 0.130 | 0.220 (ss_hot_bcs) | not run | adc64 |
+| AVDD current | at most 450 uA | 142.7 uA | (tt only) | not run | adc64 |
+| Model against transistors | at most 1 count | 0 | 0 (all) | not run | model |
+| INL, 1024 counts, model | at most 1 LSB | 0.181 LSB | 0.235 LSB (ss_cold) | not run | model |
+| Preamp gain (project) | 20 to 35 | 28.2 | 21.2 (ss_hot_bcs) | 28.2 | preamp |
+| Logic bench failures | 0 | 0 | (digital) | - | logic |
+| Flow: violations, setup, hold | 0, at least 0, at least 0 | 0, 299.08 ns, 0.16 ns | (slow and fast libraries) | - | flow |
 
-Rows marked project are the project's own, added where a review found a case that no row of the
-specification covered. The noise estimate covers the integrator in the INT phase, weighted by the
+"not run" marks a bench that was not run with every cell from its schematic: the converter
+benches take 10 to 40 minutes each, and the schematic runs were limited to the blocks that are
+drawn. Rows marked project are the project's own, added where a review found a case that no row
+of the specification covered.
+
+The noise estimate covers the integrator in the INT phase, weighted by the
 1.024 ms window from 10 Hz up, with kT/C of the 30 pF auto-zero capacitor in quadrature. INL and
 the model's agreement come from the real-number model in model/, whose parameters the model bench
 derives at each corner from its own block decks; see the UMBIC design notes, section Model.

@@ -54,11 +54,12 @@ proc netlists {config} {
 }
 
 # The source of a row. signoff names the top netlist of every converter bench "schematic"; in this
-# configuration the op-amp, the auto-zero switches and the preamp enter those benches extracted.
+# configuration the op-amp, the auto-zero switches and the preamp enter those benches extracted
+# wherever a bench holds them.
 proc source_of {row figure_netlists} {
     switch -- $row {
         model_agree - inl {
-            return "model, parameters from its block decks (three cells extracted)"
+            return "model, parameters from its block decks (drawn cells extracted)"
         }
         logic_bench - logic_reset {return "Icarus: controller RTL and model"}
         flow_violations - flow_setup - flow_hold {return "stock ORFS flow, sg13g2_stdcell"}
@@ -67,7 +68,7 @@ proc source_of {row figure_netlists} {
     if {$figure_netlists ne "schematic"} {
         fail "row $row ran on netlists '$figure_netlists', which this script does not name"
     }
-    return "transistors; three cells extracted"
+    return "transistors; drawn cells extracted"
 }
 
 set lines {}
@@ -84,8 +85,8 @@ foreach config {umbic} {
         set text [dict get $item text]
         set status [dict get $item status]
         if {$name eq "corners"} continue
-        # "WORST UNIT (LIMIT) at CORNER; ..." as signoff prints a judged row
-        if {![regexp {^(\S+) (\S+) \(([^)]*)\) at (\S+)} $text -> worst unit limit where]} {
+        # "WORST UNIT (LIMIT) at WHERE; ..." as signoff prints a judged row; a unit may hold a space
+        if {![regexp {^(\S+) (.+?) \(([^)]*)\) at ([^;]+)} $text -> worst unit limit where]} {
             fail "row $name: unread text '$text'"
         }
         if {![dict exists $used $name]} {

@@ -136,7 +136,10 @@ Every seed is within the 0.2 mV limit; the worst is seed 15, the same seed that 
 CI's thirty. The table was made by `tclsh scripts/sweep_table.tcl samples values.csv
 comp_trip_mc` on that run's values.
 
-doc/offset_hist.png and doc/trip_hist.png are these samples, drawn by doc/plots.py.
+doc/offset_hist.png and doc/trip_hist.png are these samples, drawn by doc/plots.py. The trip
+histogram reads the run's values.csv (`make plots`); the offset run never wrote one, so its
+histogram reads a CSV of the 24 seeds' vos_mv lines, collected from their ngspice logs by a shell
+loop, and was drawn with `python doc/plots.py hist FILE offset_mc -2 2 ...` in the plot venv.
 
 Offset convergence
 ------------------

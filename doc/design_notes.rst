@@ -352,7 +352,12 @@ that became the commit adding the model) the model and the transistors read the 
 31 and 47 (agree_cnt 0), and the INL was 0.18 LSB at code 5 with a DNL of 0.10 LSB; the first
 transition sat at 0.63 mV against 0.5 mV. The bench took 18 minutes with two ngspice at a time, on
 a machine loaded with seven other runs. The logic bench gives failures = 0 on the model, and the
-planted integrate-counter fault fails 15 of its cases.
+planted integrate-counter fault fails 15 of its cases. The planted Cff fault (its series resistor
+drawn 47 um a segment instead of 470 um) cuts Cff's time constant from 2.19 us to 0.17 us; the
+model bench then read an INL of 2.09 LSB at tt against 0.18, while the transistor and model codes
+at 0.25, 0.5 and 0.75 V still agreed, so the fault is caught by inl and not by model_agree. In
+the clean-clone CI run of commit 3d6e47e it read 2.09 (tt), 2.12 (ss_hot), 2.49 (ss_cold),
+1.34 (ss_hot_bcs) and 1.72 LSB (ff_cold), and all three planted faults were caught.
 
 The model's first defaults put the first transitions late
    Run with the defaults first written into the model (Cff's time constant 0.55 us against the

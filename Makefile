@@ -215,7 +215,7 @@ mismatch: all
 # installed from PyPI into build/plotenv. PLOT_RUN is the sign-off run that holds the op-amp's and
 # the model's files; MODEL_CORNER names the corner of the largest INL.
 PLOT_RUN ?= build/signoff/umbic
-MODEL_CORNER ?= tt
+MODEL_CORNER ?= ss_cold
 build/plotenv/bin/python:
 	python3 -m venv build/plotenv
 	build/plotenv/bin/pip install -q matplotlib

@@ -176,7 +176,7 @@ test-offset: all
 	  $(OFFSET_RUNS)/tt_vsig_-0.0003/run.log - expect-fail
 
 # The same with the zero conversion rerun at tolerances ten times tighter, which must move the
-# figure by under 10 uV. Outside CI: the tight run takes about 20 minutes.
+# figure by under 10 uV. Outside CI: the tight run takes about 7 minutes.
 offset-convergence: test-offset
 	rm -rf build/offset-tight
 	signoff sim signoff/umbic.toml offset --corner tt --samples 0 --at tighten=1 \

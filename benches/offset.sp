@@ -10,14 +10,15 @@ UMBIC residual offset after auto-zero
 .param vsig=0 long_mode=0 vstep={vknown} tstep=140u
 
 * The drift at 2 mV of offset is only 85 uV, and 0.1 uV of it is 94 fA into Cint over the
-* window, so the tolerances are tight. tighten=1 divides them by ten more, for the check that
-* the figure has converged.
+* window, so the absolute tolerances are tight. reltol=1e-4 moved the figure at tt by 0.5 uV from
+* reltol=1e-5 (-0.200325 against -0.199846 mV) in half the time. tighten=1 divides all three by
+* ten, for the check that the figure has converged.
 .param tighten=0
 .csparam tighten={tighten}
-.option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-14
+.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-14
 .control
 if tighten > 0
-  option reltol=1e-6 vntol=1e-8 abstol=1e-15
+  option reltol=1e-5 vntol=1e-8 abstol=1e-15
 end
 save v(xdut.vint) v(xdut.xint.n) v(xdut.s_cm) v(xdut.s_in) v(xdut.azn_h) v(xdut.azx_h) v(xdut.oos_h)
 + v(dvdd) v(avdd) v(drive) v(vcm_s)

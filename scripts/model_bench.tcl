@@ -64,35 +64,67 @@ proc write_deck {name source parameters} {
     return $folder
 }
 
-# ngspice runs, at most $jobs at once, one thread each
-proc run_decks {runs} {
-    global jobs pending failed
-    set queue $runs
-    set pending 0
-    set failed {}
-    while {[llength $queue] > 0 || $pending > 0} {
-        while {[llength $queue] > 0 && $pending < $jobs} {
-            set folder [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set channel [open |[list sh -c "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1"] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list deck_done $channel $folder]
-            incr pending
-        }
-        vwait pending
+# ngspice runs, at most $jobs at once, one thread each, from a queue. The model's own runs in vvp
+# take a slot of the same queue once its parameters are known, while the conversions go on.
+set queue {}
+set running [dict create]
+set failed {}
+set outputs [dict create]
+
+proc pump {} {
+    global queue running jobs
+    while {[llength $queue] > 0 && [dict size $running] < $jobs} {
+        lassign [lindex $queue 0] name command
+        set queue [lrange $queue 1 end]
+        set channel [open |[list sh -c $command] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list job_done $channel $name]
+        dict set running $name $channel
     }
-    return $failed
 }
 
-proc deck_done {channel folder} {
-    global pending failed
-    read $channel
+proc submit {name command} {
+    global queue
+    lappend queue [list $name $command]
+    pump
+}
+
+proc submit_deck {folder} {
+    submit [file tail $folder] "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1"
+}
+
+proc job_done {channel name} {
+    global running failed outputs
+    dict append outputs $name [read $channel]
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
-        lappend failed "[file tail $folder]: ngspice failed ($message)"
+        lappend failed "$name: failed ($message)"
     }
-    incr pending -1
+    dict unset running $name
+    pump
+}
+
+# waits until none of the named jobs is queued or running; a failure anywhere ends the bench, and
+# the runs still going are ended first
+proc wait_for {names} {
+    global queue running failed
+    while 1 {
+        if {[llength $failed] > 0} {
+            dict for {name channel} $running {
+                catch {exec kill {*}[pid $channel]}
+            }
+            fail [join $failed "; "]
+        }
+        set busy 0
+        foreach name $names {
+            if {[dict exists $running $name] || [lsearch -index 0 $queue $name] >= 0} {
+                set busy 1
+            }
+        }
+        if {!$busy} return
+        vwait running
+    }
 }
 
 # every run's figures; an error line or a failed run stops the bench
@@ -114,27 +146,27 @@ proc fail {message} {
     exit 1
 }
 
-# Block decks and the three transistor conversions, the longest first so that two at a time
-# finish together
+# The three transistor conversions, the longest first, then the block decks in the remaining slots,
+# also the longest first (the trip and passives' decks take about three minutes each, the rest one
+# or less)
 set vsigs {0.25 0.5 0.75}
-set runs [list [write_deck trip benches/trip.sp {}]]
-foreach vsig $vsigs {
-    lappend runs [write_deck adc64_$vsig benches/adc64.sp [dict create vsig $vsig]]
+foreach vsig [lreverse $vsigs] {
+    submit_deck [write_deck adc64_$vsig benches/adc64.sp [dict create vsig $vsig]]
 }
+set blocks {}
 foreach {name source} {
-    offset benches/model_offset.sp
     line benches/model_line.sp
+    trip benches/trip.sp
     opamp benches/opamp.sp
     floor benches/model_floor.sp
     preamp_lag benches/model_preamp_lag.sp
     strobe benches/model_strobe.sp
+    offset benches/model_offset.sp
 } {
-    lappend runs [write_deck $name $source {}]
+    submit_deck [write_deck $name $source {}]
+    lappend blocks $name
 }
-set failures [run_decks $runs]
-if {[llength $failures] > 0} {
-    fail [join $failures "; "]
-}
+wait_for $blocks
 
 # parameters
 if {[catch {
@@ -176,10 +208,21 @@ if {[catch {exec iverilog -g2012 -o $vvp $params_file [file join $root rtl umbic
     fail "model did not compile: $message"
 }
 
-# agreement in the 64-count mode
+# The model's own 64-count conversions; then its ramp, which locates every transition of the
+# 1024-count mode by bisection (see the testbench), in a slot of the queue beside the transistor
+# conversions
 if {[catch {exec vvp -n $vvp +vsig=[join $vsigs ,] 2>@1} output]} {
     fail "model conversions failed: $output"
 }
+set csv [file join $work model_inl.csv]
+submit ramp "exec vvp -n '$vvp' +ramp '+csv=$csv' 2>&1"
+set conversions {}
+foreach vsig $vsigs {
+    lappend conversions adc64_$vsig
+}
+wait_for [linsert $conversions end ramp]
+
+# agreement in the 64-count mode
 set pairs {}
 foreach vsig $vsigs {
     if {![regexp "model vsig = $vsig code = (\\d+)" $output -> model]} {
@@ -205,11 +248,7 @@ foreach vsig $vsigs {
 }
 puts "agree_cnt = [worst_disagreement $pairs]"
 
-# The ramp locates every transition of the 1024-count mode by bisection (see the testbench).
-set csv [file join $work model_inl.csv]
-if {[catch {exec vvp -n $vvp +ramp +csv=$csv 2>@1} output]} {
-    fail "model ramp failed: $output"
-}
+set output [dict get $outputs ramp]
 set ramp [dict create]
 foreach line [split $output "\n"] {
     if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {

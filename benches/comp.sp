@@ -38,9 +38,11 @@ CLOAD qd 0 20f
 * so it is started with q low.
 .ic v(q)=0 v(xcomp.xlat.qb)={vdd}
 
+* The largest step is 10 ns, not the 1 ns print step: the step control still resolves the strobe
+* edges, and at tt the four figures came out the same as with 1 ns, in less than half the time.
 .control
 save v(clk) v(qd) v(intsrc) v(cmsrc) v(avdd) v(dvdd)
-tran 1n 176u
+tran 1n 176u 0 10n
 
 * the trip point is read at the source, since the strobe edge kicks the 1 kOhm node
 let vsrc = v(intsrc) - v(cmsrc)

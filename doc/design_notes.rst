@@ -129,7 +129,16 @@ The offset figure took two values over 30 seeds
    24 uV of input in the 64-count mode. The deck now reads the voltage across Cint, a few mV,
    and runs with abstol 1e-14. With the same seed, 0.3 mV added to the zero conversion read back
    as +0.30012 and -0.29938 mV at tt, and ten times tighter tolerances moved the zero figure by
-   0.77 uV (`make offset-convergence`, which takes about 20 minutes for the tight run).
+   0.77 uV (`make offset-convergence`, which took about 20 minutes for the tight run).
+
+The offset bench took seven minutes a run
+   At reltol 1e-5 one offset run at tt took 7.2 minutes, beside seven other ngspice runs on the
+   eight cores, and the sign-off runs 23 of them (five corners, ten seeds, the known-answer test
+   and the planted phase fault). At reltol 1e-4, with vntol 1e-7 and abstol 1e-14 kept, the
+   same deck took 5.1 minutes beside the same runs and read -0.200325 mV against -0.199846 mV, 0.5 uV apart, with the drift 8.4613
+   against 8.4411 uV. The bench now runs at reltol 1e-4, and `make offset-convergence`
+   compares it with a run at reltol 1e-5, vntol 1e-8 and abstol 1e-15. The known-answer test
+   (`make test-offset`) then read +0.30013 and -0.29940 mV for 0.3 mV added and taken.
 
 Whole converter
 ---------------
@@ -168,6 +177,18 @@ A timestep failure at ss_cold
    converts at 0.76, 0.76016, 0.76032, 0.76048 and 0.7608 V at ss_cold (codes 49, with the
    earlier strobe delay; adc64 bench), and so does the changed converter with the old Cff put
    back. The cause stays open in the pending list.
+
+   Later, while the conversion decks were timed with looser step control (the runs of the note
+   on the sign-off's run time), the present converter failed the same way five times. With
+   reltol 1e-3 it stopped at ss_cold, vsig 0.75 V, 130.3 us; with a 50, 100 or 200 ns largest
+   step at tt, vsig 0.5 V, near 134 to 137 us; with trtol 7 at tt, 0.5 V, at 161.3 us. Where
+   ngspice named an element, it was the outer diode of the Cff well's junction
+   (xdut.xint.xcff.xw, the kit's ddnwpsub, whose outer diode has a series resistance and no
+   capacitance of its own). With that diode left out of a copy of the deck, the reltol 1e-3 run
+   at ss_cold failed at 152.3 us on node vcm instead. So the well's diode is the element most
+   often at fault, but not the only one, and the cause stays open. The sign-off decks keep
+   reltol 1e-4 and ngspice's own step control with d_cosim (trtol 1), under which every
+   conversion has run.
 
 The planted fault first chosen did not move a row
    Releasing S_azx a clock before S_azn, the order the plan warns about, left the trip level at

@@ -89,8 +89,11 @@ proc submit {name command} {
     pump
 }
 
+# The shell stays up until ngspice ends, so that the pipe is read to its end only then; an
+# exec'd ngspice with its output in run.log would close the pipe at once, and the blocking close in
+# job_done would then wait on that one run while the others finished unseen.
 proc submit_deck {folder} {
-    submit [file tail $folder] "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1"
+    submit [file tail $folder] "cd '$folder' || exit 1; ngspice -b run.sp > run.log 2>&1; exit \$?"
 }
 
 proc job_done {channel name} {
@@ -147,16 +150,15 @@ proc fail {message} {
 }
 
 # The three transistor conversions, the longest first, then the block decks in the remaining slots,
-# also the longest first (the trip and passives' decks take about three minutes each, the rest one
-# or less)
+# also the longest first (the trip deck takes a few minutes, the others seconds)
 set vsigs {0.25 0.5 0.75}
 foreach vsig [lreverse $vsigs] {
     submit_deck [write_deck adc64_$vsig benches/adc64.sp [dict create vsig $vsig]]
 }
 set blocks {}
 foreach {name source} {
-    line benches/model_line.sp
     trip benches/trip.sp
+    line benches/model_line.sp
     opamp benches/opamp.sp
     floor benches/model_floor.sp
     preamp_lag benches/model_preamp_lag.sp

@@ -185,8 +185,11 @@ A timestep failure at ss_cold
    ngspice named an element, it was the outer diode of the Cff well's junction
    (xdut.xint.xcff.xw, the kit's ddnwpsub, whose outer diode has a series resistance and no
    capacitance of its own). With that diode left out of a copy of the deck, the reltol 1e-3 run
-   at ss_cold failed at 152.3 us on node vcm instead. So the well's diode is the element most
-   often at fault, but not the only one, and the cause stays open. The sign-off decks keep
+   at ss_cold failed at 152.3 us on node vcm instead, and the trip deck (no d_cosim) with a
+   largest step of 100 ns failed at 16.0 us, 1 us after its U step, on the same diode. The Cff
+   branch alone, driven by the same steps with a 1 us largest step, ran through. So the well's
+   diode is the element most often named, together with the loop around it, but not the only
+   one, and the cause stays open. The sign-off decks keep
    reltol 1e-4 and ngspice's own step control with d_cosim (trtol 1), under which every
    conversion has run.
 
@@ -398,3 +401,47 @@ The comparator-lag deck stopped on "timestep too small" at ss_hot_bcs
    model bench's short decks (line, floor, opamp, comparator lag, strobe) then ran at all five
    corners with the extracted cells, each exiting 0. The model at ss_hot_bcs with the derived
    parameters read the transistors' codes (16, 31, 47) and gave an INL of 0.13 LSB.
+
+The model bench waited on its first run
+   The bench started each ngspice as ``sh -c "cd RUN && exec ngspice ... > run.log 2>&1"`` on a
+   pipe. The exec'd ngspice writes to run.log, so the pipe reached its end at once, and the
+   blocking close that followed waited for that one run, the longest conversion, while the
+   runs beside it finished unseen (they stood as zombie processes) and no new run started. A
+   corner therefore took the sum of much of its work, about 35 minutes in the clean-clone CI
+   run of commit 3d6e47e, and the planted Cff fault, which signoff runs at five corners with two
+   of the eight cores (it shares them among the three faults), took 51 minutes. The shell now
+   stays up until ngspice ends and exits with its status, so the pipe ends with the run; the
+   bench runs four jobs from one queue, the three conversions and, in the fourth slot, the block
+   decks and then the model's ramp. At ff_cold the block decks other than the trip deck took 1
+   to 16 seconds each, the trip deck 1.5 minutes, and the whole corner 7.5 minutes, the length
+   of its 0.75 V conversion (`signoff sim signoff/umbic.toml model --corner ff_cold`, on the
+   tree of this change, beside the full-scale sweep); agree_cnt 0 and INL 0.153 LSB, as before.
+
+Sign-off run time
+-----------------
+
+The clean-clone CI run of commit e27bced did not finish within CI's two hours
+   The run of commit 3d6e47e had taken 160 minutes on eight cores here, with sweeps beside it,
+   and the next commit's run was stopped at two hours in its sign-off stage. Besides the model
+   bench's wait (above), two decks spent time that their figures did not need. The offset
+   bench runs 23 times (see the Offset bench note), and the comparator bench stepped at most
+   1 ns through 176 us: with a largest step of 10 ns it gave the same four figures at tt (tdec
+   1.52 ns, rise 1.31 ns, fall 1.52 ns, trip 0.018011 mV) in 2.3 minutes against 5.0. The
+   project row with the longest runs, code1024_low, now stands first among the project's rows,
+   so that signoff queues its three 1024-count conversions early rather than last.
+
+   Looser step control for the conversions was tried and dropped: reltol 1e-3 ran the tt,
+   0.5 V conversion 1.6 times faster with the same code and a crossing 1e-5 count apart, but
+   stopped at ss_cold, 0.75 V; trtol 7 (ngspice sets trtol to 1 with d_cosim's bridges, `set
+   xtrtol=7` restores it) converted at ss_cold and ss_hot_bcs but stopped at tt, 0.5 V; a
+   largest step of 50 to 200 ns stopped at tt (see the timestep note under Whole converter).
+   The conversion decks keep reltol 1e-4 and ngspice's own step control.
+
+   With these changes the clean-clone CI run of commit 96010f2 took 109 min 49 s on eight
+   cores, make test exit 0, SIGNOFF PASS on all four configurations: the converter's spec stage
+   77 minutes and its faults 33, with the two full-scale conversions of `make fullscale` running
+   beside it throughout and the 100-seed offset run for its last 11 minutes. Every row's figure
+   was the same as in the run of commit 3d6e47e but the residual offset's, which moved by at
+   most 0.5 uV (the two runs' values.csv compared), and the model bench's logs were the same but
+   for the time taken, 22 to 23 minutes a corner against about 35.
+

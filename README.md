@@ -40,15 +40,16 @@ which cancels the op-amp's and the preamp's lag and centres the transfer on k - 
 
 The datasheet (doc/datasheet.rst) holds every figure with its limit, worst corner and source, and
 the area, supply current, noise estimate, linearity and plots. The main figures, from the
-clean-clone CI run of commit 3d6e47e (`signoff run`, with the op-amp, the auto-zero switches and
+clean-clone CI run of commit 96010f2 (`signoff run`, with the op-amp, the auto-zero switches and
 the preamp extracted, capacitance only, and the other cells from their schematics), and beside
 them the same benches at tt with every cell from its schematic (`signoff sim signoff/umbic.toml
-BENCH --corner tt --schematic` on the same tree):
+BENCH --corner tt --schematic` on the tree of commit 3d6e47e, whose offset bench still ran at
+reltol 1e-5; at tt the extracted offset moved by 0.5 uV with that change):
 
 | Figure | Limit | tt, extracted | Worst of five corners, extracted | tt, schematic | Bench |
 |---|---|---|---|---|---|
-| Residual offset | within 2 mV | -0.200 mV | -0.200 mV (ff_cold) | -0.145 mV | offset |
-| Residual offset, 10 seeds | within 2 mV | -0.204 to -0.197 mV | (tt only) | not run | offset |
+| Residual offset | within 2 mV | -0.200 mV | -0.201 mV (ff_cold) | -0.145 mV | offset |
+| Residual offset, 10 seeds | within 2 mV | -0.204 to -0.198 mV | (tt only) | not run | offset |
 | Op-amp DC gain | at least 72 dB | 105.6 dB | 104.7 dB (ss_hot) | 105.6 dB | opamp |
 | Integrator loop phase margin | at least 55 deg | 100.5 deg | 92.2 deg (ss_hot_bcs) | 101.5 deg | opamp |
 | Auto-zero loop phase margin | at least 45 deg | 62.0 deg | 57.6 deg (ff_cold) | 62.7 deg | opamp |

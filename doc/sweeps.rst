@@ -93,6 +93,13 @@ core. Three runs were made:
 - With a limit of 200 minutes (commit 3d6e47e), started at low priority beside the clean-clone CI
   run: after 70 minutes it had had 5 minutes of a core, and it was stopped to leave the cores to
   CI.
+- With the same limit on commit 64eed47 (the conversion deck unchanged since), at normal priority,
+  beside the clean-clone CI run of commit 96010f2 for its first 160 minutes and the 100-seed
+  offset run after that: both conversions had used about 145 minutes of a core each when the
+  200-minute limit stopped them (ngspice keeps its log until the end, so how far they had got
+  was not read). A 64-count conversion takes about 5 minutes of a core at ss_hot_bcs on an idle
+  machine, and one near full scale simulates twelve times as long, so it needs an hour of an
+  idle core at least; on the loaded machine 145 minutes were not enough.
 
 The lowest VINT near full scale therefore stays open, listed as fullscale-1024 in the pending
 list. The op-amp's floor that it is held against is in the model bench's parameters

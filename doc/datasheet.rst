@@ -150,9 +150,9 @@ Mismatch
 
 Mismatch runs at tt with fixed seeds, from UMBIC sweeps, section Mismatch, 100 seeds (outside
 CI). The comparator's trip level minus VINT0 ran all 100 seeds on commit 1fc896c with the preamp
-extracted: -0.137 to +0.111 mV, sd 0.056 mV, against 0.2 mV. The residual offset's 100-seed run
-was stopped after seed 24 for lack of time: seeds 1 to 24 read -0.204 to -0.196 mV, sd 0.002 mV,
-against 2 mV; CI's own ten seeds read -0.204 to -0.198 mV (clean-clone CI run of commit 96010f2). The residual offset is nearly all
+extracted: -0.137 to +0.111 mV, sd 0.056 mV, against 0.2 mV. The residual offset ran all 100 seeds on
+commit 96010f2 with the three drawn cells extracted: -0.204 to -0.196 mV, sd 0.0018 mV, against
+2 mV; CI's own ten seeds read -0.204 to -0.198 mV (clean-clone CI run of commit 96010f2). The residual offset is nearly all
 systematic and the same at every seed.
 
 .. image:: offset_hist.png

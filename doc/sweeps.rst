@@ -112,22 +112,24 @@ Mismatch, 100 seeds
 `make mismatch` runs the offset and trip benches at tt over fixed seeds 1 to 100. CI keeps its
 own samples (10 for the offset, 30 for the trip level).
 
-Residual offset (offset bench, vos_mv): the 100-seed run did not finish. It ran on commit 1fc896c
-with five seeds at a time at low priority, and seeds 1 to 24 finished in about 90 minutes. Seeds
-25 to 34 then ran beside the clean-clone CI run, were left a small share of the cores and were
-stopped by the bench's 30-minute limit, and the run was stopped there. Each seed needs about 8
-minutes of a core. The 24 seeds read, from each seed's own ngspice log:
+Residual offset (offset bench, vos_mv, row offset_mc): all 100 seeds finished on commit 96010f2,
+whose offset bench runs at reltol 1e-4, with eight seeds at a time (`signoff sim
+signoff/umbic.toml offset --corner tt --samples 100 -j 8`, the first half of `make mismatch`),
+beside the last 11 minutes of the clean-clone CI run of that commit and the last hour of the
+full-scale run, with the op-amp, the switches and the preamp extracted:
 
-=====  ========  =========  ========  =======
-Seeds  Least     Greatest   Mean      Sd
-=====  ========  =========  ========  =======
-24     -0.2037   -0.1961    -0.1992   0.0020
-=====  ========  =========  ========  =======
+=========  ====  =======  =======  ========  =======  =======
+row        unit  samples  least    greatest  mean     sd
+=========  ====  =======  =======  ========  =======  =======
+offset_mc  mV    100      -0.2041  -0.1959   -0.1988  0.00184
+=========  ====  =======  =======  ========  =======  =======
 
-(mV; the limit is 2 mV either way, the stretch goal 0.5 mV.) The residual offset is almost all
-systematic, about -0.2 mV at every seed, and mismatch moves it by a few microvolts only, as
-expected once the op-amp's and the preamp's own offsets are stored; the seeds do not say which
-switch or charge sets the systematic part. The 100-seed offset run stays open as mismatch-100 in the pending list.
+(mV; the limit is 2 mV either way, the stretch goal 0.5 mV.) Every seed is within both. The
+residual offset is almost all systematic, about -0.2 mV at every seed, and mismatch moves it by a
+few microvolts only, as expected once the op-amp's and the preamp's own offsets are stored; the
+seeds do not say which switch or charge sets the systematic part. An earlier run on commit 1fc896c,
+at reltol 1e-5, stopped after seed 24; its 24 seeds read -0.2037 to -0.1961 mV. The table was made by
+`tclsh scripts/sweep_table.tcl samples values.csv offset_mc` on the run's values.csv.
 
 Comparator trip level (trip bench, trip_mv, row comp_trip_mc): all 100 seeds finished, on commit
 1fc896c with two seeds at a time (`signoff sim signoff/umbic.toml trip --corner tt --samples 100
@@ -143,10 +145,9 @@ Every seed is within the 0.2 mV limit; the worst is seed 15, the same seed that 
 CI's thirty. The table was made by `tclsh scripts/sweep_table.tcl samples values.csv
 comp_trip_mc` on that run's values.
 
-doc/offset_hist.png and doc/trip_hist.png are these samples, drawn by doc/plots.py. The trip
-histogram reads the run's values.csv (`make plots`); the offset run never wrote one, so its
-histogram reads a CSV of the 24 seeds' vos_mv lines, collected from their ngspice logs by a shell
-loop, and was drawn with `python doc/plots.py hist FILE offset_mc -2 2 ...` in the plot venv.
+doc/offset_hist.png and doc/trip_hist.png are these samples, drawn by doc/plots.py from each
+run's values.csv (`make plots`; the offset histogram was redrawn alone, with the command of that
+target, from the 100-seed run above).
 
 Offset convergence
 ------------------

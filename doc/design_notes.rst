@@ -416,6 +416,9 @@ The model bench waited on its first run
    to 16 seconds each, the trip deck 1.5 minutes, and the whole corner 7.5 minutes, the length
    of its 0.75 V conversion (`signoff sim signoff/umbic.toml model --corner ff_cold`, on the
    tree of this change, beside the full-scale sweep); agree_cnt 0 and INL 0.153 LSB, as before.
+   With the shell kept up, ending a failed bench's other runs by the pipe's process id ended
+   only the shell and left its ngspice running; the bench now ends each shell's child first
+   (tried on a shell running a 30-second sleep, which was gone afterwards).
 
 Sign-off run time
 -----------------

@@ -114,8 +114,12 @@ proc wait_for {names} {
     global queue running failed
     while 1 {
         if {[llength $failed] > 0} {
+            # the pipe's process is the shell; its ngspice is ended first
             dict for {name channel} $running {
-                catch {exec kill {*}[pid $channel]}
+                foreach shell [pid $channel] {
+                    catch {exec pkill -P $shell}
+                    catch {exec kill $shell}
+                }
             }
             fail [join $failed "; "]
         }

@@ -9,16 +9,17 @@ CTRL_VVP := build/ctrl/umbic_ctrl.vvp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := opamp azsw preamp
 GDS := $(LAYOUTS:%=build/gds/%.gds)
+MERGED := $(LAYOUTS:%=build/merged/%.spice)
 
 # Python with KLayout's database module: $PYTHON_EXE if it has one, else the EDA install's own
 KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python,\
   $(shell $(python) -c 'import klayout.db' >/dev/null 2>&1 && echo $(python))))
 
 .PHONY: all netlist ctrl sim test test-ctrl logic-reset logic-bench test-model test-logic logic flow test-flow signoff \
-  clean test-rules rules layout plots-layout test-offset offset-convergence crossings fullscale mismatch plots \
+  clean test-rules rules layout merged test-merge plots-layout test-offset offset-convergence crossings fullscale mismatch plots \
   schematic-compare
 
-all: netlist ctrl layout
+all: netlist ctrl layout merged
 
 netlist: $(NETLISTS)
 
@@ -68,6 +69,17 @@ build/gds/%.gds: layout/%.tcl layout/helpers.tcl
 	  python="$(KLAYOUT_PYTHON)"; test -n "$$python" || { rm -f $@; echo "no Python with klayout for the nSD of $*"; exit 1; }; \
 	  $$python layout/rhigh_nsd.py $@ || { rm -f $@; exit 1; }; \
 	fi
+
+# The netlists that the converter's benches simulate for the drawn cells: Magic's extraction, made by
+# the cell's own configuration (which simulates Magic's netlist as it is), with its parallel fingers
+# merged into one device each by scripts/merge_fingers.tcl. signoff holds the merged netlist to the
+# schematic and to Magic's capacitance before it simulates it.
+merged: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml scripts/merge_fingers.tcl
+	mkdir -p build/merged
+	signoff extract signoff/$*.toml $* --to build/extracted > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@ || { rm -f $@; exit 1; }
 
 # Magic leaves nSD off rhigh, so the cells that hold one get it from layout/rhigh_nsd.py
 RHIGH_LAYOUTS := preamp
@@ -233,6 +245,10 @@ plots: build/plotenv/bin/python
 test-model:
 	tclsh tests/model_known.tcl
 
+# Known answers of the finger merge that makes the drawn cells' simulated netlists
+test-merge:
+	tclsh tests/merge_known.tcl
+
 # LU.b and wide-line spacing, our own script on cases from tests/cases/rules
 test-rules:
 	@python="$(KLAYOUT_PYTHON)"; test -n "$$python" || { echo "no Python with klayout: tried $(PYTHON_EXE) /opt/eda/bin/python"; exit 1; }; \
@@ -245,7 +261,7 @@ rules:
 
 # The offset bench's known answer runs beside the sign-off; its report is printed first, so that
 # the converter's verdict stays the last line.
-test: all rules test-ctrl test-logic test-flow test-rules test-model
+test: all rules test-ctrl test-logic test-flow test-rules test-model test-merge
 	@mkdir -p build/logs; \
 	$(MAKE) --no-print-directory test-offset > build/logs/test-offset.log 2>&1 & offset=$$!; \
 	$(MAKE) --no-print-directory signoff > build/logs/signoff.log 2>&1; status=$$?; \

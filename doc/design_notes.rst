@@ -448,3 +448,27 @@ The clean-clone CI run of commit e27bced did not finish within CI's two hours
    most 0.5 uV (the two runs' values.csv compared), and the model bench's logs were the same but
    for the time taken, 22 to 23 minutes a corner against about 35.
 
+
+The converter benches simulated every finger of the drawn cells as its own device
+   Magic extracts each finger as one transistor, so the converter benches ran 80 PSP instances
+   for the op-amp, 44 for the preamp and 12 for the switches, and ngspice evaluates every one at
+   every step. The benches now simulate the same extraction with the parallel fingers merged:
+   `make merged` takes Magic's netlist from `signoff extract` with each cell's own configuration
+   and scripts/merge_fingers.tcl joins the fingers with the same model, size, gate, body and
+   diffusion nets into one device with m, keeping each net's junction area and perimeter and
+   every capacitor, so the op-amp has 10 devices, the preamp 11 and the switches 8. signoff
+   holds the merged netlist to the schematic and to Magic's capacitance before it simulates it,
+   and `make test-merge` holds the merge to known answers. Two things differ from the fingers
+   drawn apart: the kit's model draws the w and l spread once for the merged device rather than
+   once a finger (3 nm against widths of 0.5 to 20 um; its threshold spread still falls as
+   1/sqrt(m w l)), and a finger to which Magic gave no area, because its neighbour's diffusion
+   holds it, adds none, where the kit's model gave it a default.
+
+   At tt (`signoff sim signoff/umbic.toml BENCH --corner tt`, the drawn cells extracted) the
+   64-count conversion of 0.5 V gave the same code and figures, with the crossing 2e-5 count
+   apart (xfer 0.108757 against 0.108777), and ran in 193 s against 318 s, the two decks run side by side on the
+   same machine; the opamp, preamp, noise, lag and comp benches gave their figures of the run of
+   commit 96010f2 to the printed digits, the offset bench -0.200206 mV against -0.200325 mV and
+   the trip bench -0.00879 mV against -0.00878 mV. The mismatch samples draw other values under
+   the same seeds, as the devices are fewer: ten offset seeds gave -0.2007 to -0.1967 mV and the
+   first 27 trip seeds -0.065 to +0.087 mV, against -0.2041 to -0.1975 and -0.137 to +0.111 mV.

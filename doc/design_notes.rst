@@ -402,6 +402,18 @@ The comparator-lag deck stopped on "timestep too small" at ss_hot_bcs
    corners with the extracted cells, each exiting 0. The model at ss_hot_bcs with the derived
    parameters read the transistors' codes (16, 31, 47) and gave an INL of 0.13 LSB.
 
+   16.25 us is on the same grid (8125 steps of 2 ns), so the fix only moved the trap: with the
+   drawn cells' fingers merged (see Sign-off run time) the deck stopped the same way at 16.25 us
+   at ff_cold and ss_hot_bcs in the clean-clone CI run of commit df0946a, which failed model_agree
+   and inl there, and the planted Cff fault with them. The deck now stops at 16.251 us, half a
+   step off the grid, so that its last step is 1 ns. Run alone on that run's decks, 16.25 us
+   failed at both corners and passed at tt, and 16.251 us and 16.2 us passed at all three with
+   the same pre-latch gain to the printed digits; `signoff sim signoff/umbic.toml model --corner
+   ff_cold,ss_hot_bcs` then gave agree_cnt 0 and INL 0.15343 and 0.13046 LSB, as in the run of
+   commit 96010f2. The other decks that stop on their step grid (comp, lag, the model's line,
+   offset and strobe decks, offset, trip) ran through at all five corners in that CI run and are
+   left as they are.
+
 The model bench waited on its first run
    The bench started each ngspice as ``sh -c "cd RUN && exec ngspice ... > run.log 2>&1"`` on a
    pipe. The exec'd ngspice writes to run.log, so the pipe reached its end at once, and the
@@ -471,4 +483,5 @@ The converter benches simulated every finger of the drawn cells as its own devic
    commit 96010f2 to the printed digits, the offset bench -0.200206 mV against -0.200325 mV and
    the trip bench -0.00879 mV against -0.00878 mV. The mismatch samples draw other values under
    the same seeds, as the devices are fewer: ten offset seeds gave -0.2007 to -0.1967 mV and the
-   first 27 trip seeds -0.065 to +0.087 mV, against -0.2041 to -0.1975 and -0.137 to +0.111 mV.
+   30 trip seeds -0.065 to +0.087 mV (these runs took 14.4 minutes on three cores), against
+   -0.2041 to -0.1975 and -0.137 to +0.111 mV in that run.

@@ -410,9 +410,9 @@ The comparator-lag deck stopped on "timestep too small" at ss_hot_bcs
    failed at both corners and passed at tt, and 16.251 us and 16.2 us passed at all three with
    the same pre-latch gain to the printed digits; `signoff sim signoff/umbic.toml model --corner
    ff_cold,ss_hot_bcs` then gave agree_cnt 0 and INL 0.15343 and 0.13046 LSB, as in the run of
-   commit 96010f2. The other decks that stop on their step grid (comp, lag, the model's line,
-   offset and strobe decks, offset, trip) ran through at all five corners in that CI run and are
-   left as they are.
+   commit 96010f2. The other transient decks (comp, lag, offset, trip and the model's line,
+   offset and strobe decks) ran through at all five corners in that CI run and are left as they
+   are.
 
 The model bench waited on its first run
    The bench started each ngspice as ``sh -c "cd RUN && exec ngspice ... > run.log 2>&1"`` on a

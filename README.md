@@ -80,12 +80,14 @@ derives at each corner from its own block decks; see the UMBIC design notes, sec
 
     make sim          # one 64-count conversion at typical; prints the code and the ideal
     make test         # everything CI runs: netlists, layouts, rule script and its cases,
-                      # controller tests, the offset bench's known answer, signoff run
+                      # controller tests, the known answers of the model's parameters, the
+                      # finger merge and the offset bench, signoff run
     make crossings    # each block's shortest bench at the crossings of the ranges (outside CI)
     make fullscale    # 1024-count conversions at 0.9 and 1.0 V at ss_hot_bcs (outside CI)
     make mismatch     # 100 fixed seeds of the offset and the trip level at tt (outside CI)
     make plots        # the datasheet's curves, from a sign-off run and the mismatch run
     make test-model   # known answers of the model's parameter extraction
+    make test-merge   # known answers of the finger merge of the drawn cells' extraction
     make logic-bench  # the controller around the model, self-checking, in Icarus
     make offset-convergence   # the offset figure at ten times tighter tolerances (outside CI)
     make plots-layout # the layout pictures in doc/
@@ -106,7 +108,7 @@ sweeps outside CI and what they printed are recorded in doc/sweeps.rst.
 | KLayout's Python module ($PYTHON_EXE) | the project's rule script, the nSD layer that Magic leaves off rhigh, layout plots |
 | Icarus Verilog (iverilog, vvp, ivlng for d_cosim) | the controller and its tests, the model and the logic bench |
 | matplotlib, from PyPI into build/plotenv | the datasheet's curves (`make plots` only, outside CI) |
-| tclsh | the offset bench's known-answer check |
+| tclsh | the offset bench's known-answer check, the model bench, the finger merge of the drawn cells' extraction (scripts/merge_fingers.tcl) |
 | signoff | the project's sign-off: it runs the benches at the specification's corners, judges every row, and runs DRC, LVS and extraction of the drawn cells |
 | Netgen | the leaf sheets' netlists against an earlier revision's, with the kit's setup |
 | Yosys, OpenROAD and the ORFS flow in $FLOW_HOME | the controller through the stock flow on sg13g2_stdcell (`make flow`) |

@@ -485,3 +485,14 @@ The converter benches simulated every finger of the drawn cells as its own devic
    the same seeds, as the devices are fewer: ten offset seeds gave -0.2007 to -0.1967 mV and the
    30 trip seeds -0.065 to +0.087 mV (these runs took 14.4 minutes on three cores), against
    -0.2041 to -0.1975 and -0.137 to +0.111 mV in that run.
+
+   With the fingers merged and the comparator-lag deck stopping off its grid (see the note on
+   that deck under Model), the clean-clone CI run of commit d6fbe8c took 64 min 50 s on eight
+   cores, make test exit 0, SIGNOFF PASS on all four configurations: the converter's spec stage
+   2824 s and its faults 1046 s, with the two full-scale conversions of `make fullscale` running
+   beside it throughout. The landing of commit 8fdd2c4, with every finger simulated apart, had
+   taken 5049 s on CI's own machine. Against the run of commit 96010f2 every code and flag was
+   the same, the residual offset moved by at most 1.1 uV at a corner, the crossing (xfer) by at
+   most 0.0011 count, the phase margins by under 0.01 deg, the INL at ss_cold from 0.23545 to
+   0.23539 LSB and the other corners' INL not at all; the mismatch samples drew other values, as
+   above.

@@ -82,9 +82,33 @@ Near full scale in the 1024-count mode
 3.0 V, 85 C, bcs passives), where RC is smallest and VINT swings furthest. The deck's stop time
 follows the code expected, and it prints the lowest VINT of the conversion.
 
-Not yet recorded: no full-scale conversion has finished. Each 1024-count conversion near full
-scale simulates about 2.1 ms with the controller in d_cosim and needs roughly 85 minutes of one
-core. Three runs were made:
+Both conversions finished on the tree of commit df0946a, whose drawn cells enter with their
+parallel fingers merged (the conversion deck is unchanged since commit 64eed47), with two at a
+time (`signoff sim sweeps/fullscale.toml fullscale --corner ss_hot_bcs --at vsig=0.9,1.0 -j 2`).
+They took 120 and 128 minutes, beside the clean-clone CI runs of commits df0946a and d6fbe8c.
+
+=====  ====  =====  ===========  =================  ===================
+vsig   Code  Ideal  Lowest VINT  Below VCM (1.5 V)  Crossing (xfer_cnt)
+=====  ====  =====  ===========  =================  ===================
+0.9 V  900   900    0.462 V      1.038 V            -0.41 count
+1.0 V  1000  1000   0.346 V      1.154 V            -0.49 count
+=====  ====  =====  ===========  =================  ===================
+
+Both codes are exact. The lowest VINT at 1.0 V sits 0.25 V above the op-amp's floor at this
+corner, 0.096 V above AVSS (model_vint_floor_v of the model bench at ss_hot_bcs in the
+clean-clone CI run of commit d6fbe8c), so the integrator does not saturate near full scale.
+With the bcs passives RC is 0.89 ms here (Rint 16.4 MOhm, Cint 54.1 pF, from the same model
+bench), against about 1.5 ms at tt, so VINT swings 1.15 V below VCM at 1.0 V. The
+specification's 1.0 V swing is stated at typical, where the swing is about 0.7 V.
+
+The comparator's input crossed 0.41 and 0.49 count ahead of the centred place, where the 64-count
+conversions at this corner cross 0.16 to 0.22 count behind it (row xfer). Near full scale in the
+1024-count mode the transfer therefore sits about 0.6 count lower than in the 64-count mode at
+this corner, a gain difference of about 0.06 %. An end-point INL takes it out. The model does not
+show it, because its parameters come from block decks and it is checked against the transistors
+only in the 64-count mode. Its cause was not traced.
+
+Earlier attempts, none of which finished:
 
 - On commit 98b8297, with the bench's limit of 90 minutes, beside the 100-seed mismatch runs:
   cut off when the machine was restarted, after 57 minutes of a core in 66 minutes.
@@ -93,18 +117,11 @@ core. Three runs were made:
 - With a limit of 200 minutes (commit 3d6e47e), started at low priority beside the clean-clone CI
   run: after 70 minutes it had had 5 minutes of a core, and it was stopped to leave the cores to
   CI.
-- With the same limit on commit 64eed47 (the conversion deck unchanged since), at normal priority,
-  beside the clean-clone CI run of commit 96010f2 for its first 160 minutes and the 100-seed
-  offset run after that: both conversions had used about 145 minutes of a core each when the
-  200-minute limit stopped them (ngspice keeps its log until the end, so how far they had got
-  was not read). A 64-count conversion takes about 5 minutes of a core at ss_hot_bcs on an idle
-  machine, and one near full scale simulates twelve times as long, so it needs an hour of an
-  idle core at least; on the loaded machine 145 minutes were not enough.
-
-The lowest VINT near full scale therefore stays open, listed as fullscale-1024 in the pending
-list. The op-amp's floor that it is held against is in the model bench's parameters
-(model_vint_floor_v, 0.064 V at ff_cold to 0.096 V at ss_hot and ss_hot_bcs, above AVSS, in the
-clean-clone CI run of commit 3d6e47e).
+- With the same limit on commit 64eed47, at normal priority, beside the clean-clone CI run of
+  commit 96010f2 and the 100-seed offset run: both conversions had used about 145 minutes of a
+  core each when the 200-minute limit stopped them.
+- On commit 8fdd2c4, with every finger of the drawn cells simulated apart, alone on the machine:
+  stopped by hand after 20 minutes, to be started again on the merged netlists.
 
 Mismatch, 100 seeds
 -------------------

@@ -40,22 +40,23 @@ which cancels the op-amp's and the preamp's lag and centres the transfer on k - 
 
 The datasheet (doc/datasheet.rst) holds every figure with its limit, worst corner and source, and
 the area, supply current, noise estimate, linearity and plots. The main figures, from the
-clean-clone CI run of commit 96010f2 (`signoff run`, with the op-amp, the auto-zero switches and
-the preamp extracted, capacitance only, and the other cells from their schematics), and beside
-them the same benches at tt with every cell from its schematic (`signoff sim signoff/umbic.toml
-BENCH --corner tt --schematic` on the tree of commit 3d6e47e, whose offset bench still ran at
-reltol 1e-5; at tt the extracted offset moved by 0.5 uV with that change):
+clean-clone CI run of commit d6fbe8c (`signoff run`, with the op-amp, the auto-zero switches and
+the preamp extracted, capacitance only, their parallel fingers merged into one device each, and
+the other cells from their schematics), and beside them the same benches at tt with every cell
+from its schematic (`signoff sim signoff/umbic.toml BENCH --corner tt --schematic` on the tree of
+commit 3d6e47e, whose offset bench still ran at reltol 1e-5; at tt the extracted offset moved by
+0.5 uV with that change):
 
 | Figure | Limit | tt, extracted | Worst of five corners, extracted | tt, schematic | Bench |
 |---|---|---|---|---|---|
-| Residual offset | within 2 mV | -0.200 mV | -0.201 mV (ff_cold) | -0.145 mV | offset |
-| Residual offset, 10 seeds | within 2 mV | -0.204 to -0.198 mV | (tt only) | not run | offset |
+| Residual offset | within 2 mV | -0.200 mV | -0.200 mV (tt) | -0.145 mV | offset |
+| Residual offset, 10 seeds | within 2 mV | -0.201 to -0.197 mV | (tt only) | not run | offset |
 | Op-amp DC gain | at least 72 dB | 105.6 dB | 104.7 dB (ss_hot) | 105.6 dB | opamp |
 | Integrator loop phase margin | at least 55 deg | 100.5 deg | 92.2 deg (ss_hot_bcs) | 101.5 deg | opamp |
 | Auto-zero loop phase margin | at least 45 deg | 62.0 deg | 57.6 deg (ff_cold) | 62.7 deg | opamp |
 | Comparator decision, 1 mV | at most 100 ns | 1.52 ns | 2.36 ns (ss_hot) | 1.52 ns | comp |
 | Comparator trip minus VINT0 (project) | within 0.2 mV | -0.009 mV | -0.012 mV (ss_cold) | +0.013 mV | trip |
-| Trip, 30 seeds (project) | within 0.2 mV | -0.137 to 0.111 mV | (tt only) | not run | trip |
+| Trip, 30 seeds (project) | within 0.2 mV | -0.065 to 0.087 mV | (tt only) | not run | trip |
 | Noise, estimate | at most 50 uV rms | 18.7 uV | 20.7 uV (ss_hot) | 18.7 uV | noise |
 | Code error, 64 counts | at most 1 (tt), 2 | 0.375 | 0.375 (tt) | not run | adc64 |
 | Transfer centring (project) | within 0.3 count | 0.130 | 0.220 (ss_hot_bcs) | not run | adc64 |
@@ -70,6 +71,11 @@ reltol 1e-5; at tt the extracted offset moved by 0.5 uV with that change):
 benches take 10 to 40 minutes each, and the schematic runs were limited to the blocks that are
 drawn. Rows marked project are the project's own, added where a review found a case that no row
 of the specification covered.
+
+That CI run printed SIGNOFF PASS for all four configurations (azsw, opamp, preamp and umbic) and
+took 64 min 50 s on eight cores, with the two full-scale conversions of `make fullscale` running
+beside it. Its pending list held fullscale-1024, since recorded (UMBIC sweeps, section Near full
+scale), timestep-cause and ci-time.
 
 The noise estimate covers the integrator in the INT phase, weighted by the
 1.024 ms window from 10 Hz up, with kT/C of the 30 pF auto-zero capacitor in quadrature. INL and

@@ -496,3 +496,10 @@ The converter benches simulated every finger of the drawn cells as its own devic
    most 0.0011 count, the phase margins by under 0.01 deg, the INL at ss_cold from 0.23545 to
    0.23539 LSB and the other corners' INL not at all; the mismatch samples drew other values, as
    above.
+
+   The clean-clone CI run of commit a986742, which changed only documents and the pending list
+   after it, took 52 min 56 s alone on the machine, SIGNOFF PASS on all four configurations, with
+   a spec stage of 2239 s and faults of 921 s, and its values.csv the same as that of commit
+   d6fbe8c. The spec stage ends on runs that signoff started late: the ovr deck's two
+   conversions at tt started about 27 minutes into it and ran about 10, and the last xfer and
+   code_low conversions ended a minute or two before it.

@@ -28,9 +28,9 @@ cload qd 0 20f
 
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8
 .control
-* The stop time is off the 2 ns grid by half a step, so that the last step is 1 ns long: stopping
-* on the grid, at 16 us and at 16.25 us, failed with "timestep too small" at the last point at
-* ss_hot_bcs and ff_cold, where the steps summed to within a rounding error of the stop time.
+* The stop time is off the 2 ns grid by half a step. Stopping on the grid failed with "timestep
+* too small" at the stop time itself, at 16 us at ss_hot_bcs and at 16.25 us at ss_hot_bcs and
+* ff_cold, where the step had fallen to 2.5e-21 s.
 tran 2n 16.251u 0 2n
 linearize v(xcmp.xlat.gn) v(xcmp.xlat.gp)
 let diff = v(xcmp.xlat.gn) - v(xcmp.xlat.gp)

@@ -1,15 +1,11 @@
-# Merge the parallel fingers of a drawn cell's extracted netlist into one device each.
+# Parallel fingers of a drawn cell's extraction, merged into one device each
 #
 #   tclsh scripts/merge_fingers.tcl IN.spice OUT.spice
 #
-# IN is Magic's extraction as `signoff extract` writes it (one finger a line, capacitors as C
-# lines). Fingers with the same model, w, l, gate, body and the same two diffusion nets (in either
-# order) become one device with m = their count; its junction areas and perimeters on each net are
-# the fingers' sums over m, so the diode charge on every net stays as extracted. Every capacitor,
-# resistor and other element is copied unchanged. The kit's mismatch divides the threshold spread
-# by sqrt(m w l), as for the fingers drawn apart, and draws its w and l spread once for the device
-# rather than once a finger. ngspice evaluates one PSP instance with m in place of m instances.
-# OUT is generated: it states so in its first line and is never committed.
+# Fingers merge where model, w, l, gate, body and both diffusion nets agree. We keep each net's
+# junction area and perimeter, and copy every other element as it is. Note that the kit's mismatch
+# then draws the w and l spread once for the merged device instead of once a finger, while the
+# threshold spread still falls as 1/sqrt(m w l).
 
 proc si {text} {
     # "3.8p" -> 3.8e-12; "0.70942m" -> 7.0942e-4
@@ -37,6 +33,7 @@ proc flush_cell {out_var order_var groups_var} {
             set area($side) [expr {[dict get $g area $net] / $half / $n}]
             set perim($side) [expr {[dict get $g perim $net] / $half / $n}]
         }
+        # junction area and perimeter per finger, so that m restores each net's sum
         lappend out [format "%s %s %s %s %s %s w=%s l=%s ad=%.6g pd=%.6g as=%.6g ps=%.6g m=%d%s" \
             [lindex [dict get $g names] 0] $a [dict get $g gate] $b [dict get $g body] \
             [dict get $g model] [dict get $g w] [dict get $g l] \

@@ -503,3 +503,6 @@ The converter benches simulated every finger of the drawn cells as its own devic
    d6fbe8c. The spec stage ends on runs that signoff started late: the ovr deck's two
    conversions at tt started about 27 minutes into it and ran about 10, and the last xfer and
    code_low conversions ended a minute or two before it.
+   The clean-clone CI run of commit 767eee7, which changed a deck's comment, the merge script's
+   heading and documents after that, took 48 min 32 s alone on the machine (spec stage 2003 s,
+   faults 895 s), SIGNOFF PASS on all four configurations, with the same values.csv.

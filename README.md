@@ -76,7 +76,8 @@ That CI run printed SIGNOFF PASS for all four configurations (azsw, opamp, pream
 took 64 min 50 s on eight cores, with the two full-scale conversions of `make fullscale` running
 beside it. Its pending list held fullscale-1024, since recorded (UMBIC sweeps, section Near full
 scale), timestep-cause and ci-time. The run of commit a986742, which changed only documents and
-the pending list, took 52 min 56 s alone on the machine, with the same verdicts and figures.
+the pending list, took 52 min 56 s alone on the machine, and that of commit 767eee7, which also
+changed only comments and documents, 48 min 32 s, both with the same verdicts and figures.
 
 The noise estimate covers the integrator in the INT phase, weighted by the
 1.024 ms window from 10 Hz up, with kT/C of the 30 pF auto-zero capacitor in quadrature. INL and

@@ -24,8 +24,8 @@ proc flush_cell {out_var order_var groups_var} {
             lappend out [string range $key 1 end]
             continue
         }
+        lassign $key model w l gate body a b rest
         set g [dict get $groups $key]
-        lassign [dict get $g nets] a b
         set n [llength [dict get $g names]]
         # a finger with both diffusions on one net (a shorted dummy) shares its charge out evenly
         set half [expr {$a eq $b ? 2.0 : 1.0}]
@@ -35,9 +35,8 @@ proc flush_cell {out_var order_var groups_var} {
         }
         # junction area and perimeter per finger, so that m restores each net's sum
         lappend out [format "%s %s %s %s %s %s w=%s l=%s ad=%.6g pd=%.6g as=%.6g ps=%.6g m=%d%s" \
-            [lindex [dict get $g names] 0] $a [dict get $g gate] $b [dict get $g body] \
-            [dict get $g model] [dict get $g w] [dict get $g l] \
-            $area(d) $perim(d) $area(s) $perim(s) $n [dict get $g rest]]
+            [lindex [dict get $g names] 0] $a $gate $b $body $model $w $l \
+            $area(d) $perim(d) $area(s) $perim(s) $n $rest]
     }
     set order {}
     set groups [dict create]
@@ -108,12 +107,10 @@ foreach line $lines {
     foreach name [lsort [dict keys $params]] {
         if {$name ni {w l ad as pd ps m ng}} { append rest " $name=[dict get $params $name]" }
     }
-    set nets [lsort [list $d $s]]
-    set key [list $model [dict get $params w] [dict get $params l] $gate $body {*}$nets $rest]
+    set key [list $model [dict get $params w] [dict get $params l] $gate $body {*}[lsort [list $d $s]] $rest]
     if {![dict exists $groups $key]} {
         lappend order $key
-        dict set groups $key [dict create names {} nets $nets gate $gate body $body model $model \
-            w [dict get $params w] l [dict get $params l] rest $rest \
+        dict set groups $key [dict create names {} \
             area [dict create $d 0.0 $s 0.0] perim [dict create $d 0.0 $s 0.0]]
         incr devices
     }

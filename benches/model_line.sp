@@ -4,6 +4,8 @@ UMBIC model parameters of the integrator's passives and the input mux
 
 .include $ROOT/spice/rint.spice
 .include $ROOT/spice/cff.spice
+.include $ROOT/spice/cint.spice
+.include $ROOT/spice/caz.spice
 
 .param vcm={vdd/2} vrefn={vdd/2-1.024}
 
@@ -19,11 +21,8 @@ xline u nline 0 rint
 xcff u nline 0 cff
 vline nline vg 0
 
-* Cint, four plates as in the integrator, charged by 100 nA from 50 us on
-xci1 ci 0 cap_cmim w=100e-6 l=100e-6 m=1
-xci2 ci 0 cap_cmim w=100e-6 l=100e-6 m=1
-xci3 ci 0 cap_cmim w=100e-6 l=100e-6 m=1
-xci4 ci 0 cap_cmim w=100e-6 l=100e-6 m=1
+* Cint as in the integrator, its bottom plate grounded, charged by 100 nA from 50 us on
+xcint ci 0 0 cint
 icharge 0 ci pwl(0 0 50u 0 50.001u 100n)
 rhold ci vg 1e15
 

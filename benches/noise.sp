@@ -2,6 +2,8 @@ UMBIC noise estimate of the integrator front end
 
 .include $ROOT/spice/rint.spice
 .include $ROOT/spice/cff.spice
+.include $ROOT/spice/cint.spice
+.include $ROOT/spice/caz.spice
 .include $ROOT/benches/isfet.spice
 
 * supply, bias and VCM
@@ -20,12 +22,8 @@ Xisfet u drive isfet
 * (the parts of spice/integrator.spice, drawn out so that the operating point can be set)
 Xrint u n 0 rint
 Xcff u n 0 cff
-XCI1 n vint cap_cmim w=100e-6 l=100e-6 m=1
-XCI2 n vint cap_cmim w=100e-6 l=100e-6 m=1
-XCI3 n vint cap_cmim w=100e-6 l=100e-6 m=1
-XCI4 n vint cap_cmim w=100e-6 l=100e-6 m=1
-XCAZ1 n x cap_cmim w=100e-6 l=100e-6 m=1
-XCAZ2 n x cap_cmim w=100e-6 l=100e-6 m=1
+Xcint n vint 0 cint
+Xcaz x n 0 caz
 XOA vcm x vint vbn avdd 0 opamp
 XSW n x vint vcm low high low high avdd 0 azsw
 Vlow low 0 0
@@ -47,8 +45,7 @@ Ldc vint x 1e15
 
 * CAZ alone, for its value at this corner
 Vcaz cazp 0 dc 0 ac 1
-XCZ1 cazp 0 cap_cmim w=100e-6 l=100e-6 m=1
-XCZ2 cazp 0 cap_cmim w=100e-6 l=100e-6 m=1
+Xcazalone cazp 0 0 caz
 
 Btemp kelvin 0 v = temper + 273.15
 

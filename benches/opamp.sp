@@ -2,6 +2,8 @@ UMBIC op-amp loop gain in the integrator and in the auto-zero loop
 
 .include $ROOT/spice/rint.spice
 .include $ROOT/spice/cff.spice
+.include $ROOT/spice/cint.spice
+.include $ROOT/spice/caz.spice
 .include $ROOT/benches/isfet.spice
 
 * supply
@@ -26,12 +28,8 @@ Rcm2 vcmsrc2 vcm2 1k
 Xisfet1 u1 vcmsrc1 isfet
 Xrint1 u1 n1 0 rint
 Xcff1 u1 n1 0 cff
-XCI1a n1 vint1 cap_cmim w=100e-6 l=100e-6 m=1
-XCI1b n1 vint1 cap_cmim w=100e-6 l=100e-6 m=1
-XCI1c n1 vint1 cap_cmim w=100e-6 l=100e-6 m=1
-XCI1d n1 vint1 cap_cmim w=100e-6 l=100e-6 m=1
-XCAZ1a n1 x1 cap_cmim w=100e-6 l=100e-6 m=1
-XCAZ1b n1 x1 cap_cmim w=100e-6 l=100e-6 m=1
+Xcint1 n1 vint1 0 cint
+Xcaz1 x1 n1 0 caz
 XOA1 vcm1 x1 out1 vbn1 avdd 0 opamp
 XSW1 n1 x1 vint1 vcm1 low1 high1 low1 high1 avdd 0 azsw
 Vlow1 low1 0 0
@@ -49,12 +47,8 @@ Ldc1 vint1 x1 1e15
 * auto-zero loop, both switches closed and U held at VCM
 Xrint2 vcm2 n2 0 rint
 Xcff2 vcm2 n2 0 cff
-XCI2a n2 vint2 cap_cmim w=100e-6 l=100e-6 m=1
-XCI2b n2 vint2 cap_cmim w=100e-6 l=100e-6 m=1
-XCI2c n2 vint2 cap_cmim w=100e-6 l=100e-6 m=1
-XCI2d n2 vint2 cap_cmim w=100e-6 l=100e-6 m=1
-XCAZ2a n2 x2 cap_cmim w=100e-6 l=100e-6 m=1
-XCAZ2b n2 x2 cap_cmim w=100e-6 l=100e-6 m=1
+Xcint2 n2 vint2 0 cint
+Xcaz2 x2 n2 0 caz
 XOA2 vcm2 x2 out2 vbn2 avdd 0 opamp
 XSW2 n2 x2 vint2 vcm2 high2 low2 high2 low2 avdd 0 azsw
 Vlow2 low2 0 0

@@ -1,15 +1,20 @@
 #!/usr/bin/env tclsh
-# UMBIC model bench: block decks at signoff's corner, the model's parameters, three transistor
-# conversions against the model, and the model's 1024-count ramp
+# UMBIC model benches: block decks at signoff's corner and the model's parameters, then either the
+# model's 1024-count ramp (ramp) or three transistor conversions against the model (agree)
 #
-# usage: tclsh scripts/model_bench.tcl [-j JOBS]   (run by signoff, from the project's root)
+# usage: tclsh scripts/model_bench.tcl ramp|agree [-j JOBS]   (run by signoff, from the project's root)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts model_lib.tcl]
 
+set mode [lindex $argv 0]
+if {$mode ni {ramp agree}} {
+    puts "error: the first argument must be ramp or agree, not '$mode'"
+    exit 1
+}
 set jobs 1
-if {[lindex $argv 0] eq "-j"} {
-    set jobs [lindex $argv 1]
+if {[lindex $argv 1] eq "-j"} {
+    set jobs [lindex $argv 2]
 }
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -153,11 +158,16 @@ proc fail {message} {
     exit 1
 }
 
-# The three transistor conversions, the longest first, then the block decks in the remaining slots,
-# also the longest first (the trip deck takes a few minutes, the others seconds)
+# In the agree mode the three transistor conversions go first, the longest first; the block decks
+# follow in the remaining slots, also the longest first (the trip deck takes a few minutes, the
+# others seconds)
 set vsigs {0.25 0.5 0.75}
-foreach vsig [lreverse $vsigs] {
-    submit_deck [write_deck adc64_$vsig benches/adc64.sp [dict create vsig $vsig]]
+set conversions {}
+if {$mode eq "agree"} {
+    foreach vsig [lreverse $vsigs] {
+        submit_deck [write_deck adc64_$vsig benches/adc64.sp [dict create vsig $vsig]]
+        lappend conversions adc64_$vsig
+    }
 }
 set blocks {}
 foreach {name source} {
@@ -214,21 +224,38 @@ if {[catch {exec iverilog -g2012 -o $vvp $params_file [file join $root rtl umbic
     fail "model did not compile: $message"
 }
 
-# The model's own 64-count conversions; then its ramp, which locates every transition of the
-# 1024-count mode by bisection (see the testbench), in a slot of the queue beside the transistor
-# conversions
+# The ramp locates every transition of the 1024-count mode by bisection (see the testbench)
+if {$mode eq "ramp"} {
+    set csv [file join $work model_inl.csv]
+    if {[catch {exec vvp -n $vvp +ramp +csv=$csv 2>@1} output]} {
+        fail "model ramp failed: $output"
+    }
+    set ramp [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
+            dict set ramp $name $value
+        }
+    }
+    if {[catch {
+        puts "inl_lsb = [expr {abs([figure $ramp inl_signed_lsb])}]"
+        puts "inl_code = [figure $ramp inl_code]"
+        puts "dnl_lsb = [expr {abs([figure $ramp dnl_signed_lsb])}]"
+        puts "dnl_code = [figure $ramp dnl_code]"
+        puts "first_transition_mv = [figure $ramp first_transition_mv]"
+        puts "last_transition_mv = [figure $ramp last_transition_mv]"
+        puts "ramp_conversions = [figure $ramp conversions]"
+    } message]} {
+        fail $message
+    }
+    puts "bench_minutes = [format %.1f [expr {([clock seconds] - $started) / 60.0}]]"
+    exit 0
+}
+
+# the model's own 64-count conversions, then agreement with the transistors
 if {[catch {exec vvp -n $vvp +vsig=[join $vsigs ,] 2>@1} output]} {
     fail "model conversions failed: $output"
 }
-set csv [file join $work model_inl.csv]
-submit ramp "exec vvp -n '$vvp' +ramp '+csv=$csv' 2>&1"
-set conversions {}
-foreach vsig $vsigs {
-    lappend conversions adc64_$vsig
-}
-wait_for [linsert $conversions end ramp]
-
-# agreement in the 64-count mode
+wait_for $conversions
 set pairs {}
 foreach vsig $vsigs {
     if {![regexp "model vsig = $vsig code = (\\d+)" $output -> model]} {
@@ -253,23 +280,4 @@ foreach vsig $vsigs {
     }
 }
 puts "agree_cnt = [worst_disagreement $pairs]"
-
-set output [dict get $outputs ramp]
-set ramp [dict create]
-foreach line [split $output "\n"] {
-    if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
-        dict set ramp $name $value
-    }
-}
-if {[catch {
-    puts "inl_lsb = [expr {abs([figure $ramp inl_signed_lsb])}]"
-    puts "inl_code = [figure $ramp inl_code]"
-    puts "dnl_lsb = [expr {abs([figure $ramp dnl_signed_lsb])}]"
-    puts "dnl_code = [figure $ramp dnl_code]"
-    puts "first_transition_mv = [figure $ramp first_transition_mv]"
-    puts "last_transition_mv = [figure $ramp last_transition_mv]"
-    puts "ramp_conversions = [figure $ramp conversions]"
-} message]} {
-    fail $message
-}
 puts "bench_minutes = [format %.1f [expr {([clock seconds] - $started) / 60.0}]]"

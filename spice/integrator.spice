@@ -2,21 +2,16 @@
 
 .include $ROOT/spice/rint.spice
 .include $ROOT/spice/cff.spice
+.include $ROOT/spice/cint.spice
+.include $ROOT/spice/caz.spice
 
 .subckt integrator u vint vcm vbn azn azn_b azx azx_b avdd avss
 
 XRINT u n avss rint
 XCFF u n avss cff
 
-* Cint, 60 pF in four plates
-XCI1 n vint cap_cmim w=100e-6 l=100e-6 m=1
-XCI2 n vint cap_cmim w=100e-6 l=100e-6 m=1
-XCI3 n vint cap_cmim w=100e-6 l=100e-6 m=1
-XCI4 n vint cap_cmim w=100e-6 l=100e-6 m=1
-
-* CAZ, 30 pF, stores the op-amp offset
-XCAZ1 n x cap_cmim w=100e-6 l=100e-6 m=1
-XCAZ2 n x cap_cmim w=100e-6 l=100e-6 m=1
+XCINT n vint avss cint
+XCAZ x n avss caz
 
 XOA vcm x vint vbn avdd avss opamp
 XSW n x vint vcm azn azn_b azx azx_b avdd avss azsw

@@ -97,9 +97,16 @@ $(CTRL_VVP): rtl/umbic_ctrl.sv rtl/umbic_ctrl_cosim.sv
 	mkdir -p build/ctrl
 	iverilog -g2012 -o $@ rtl/umbic_ctrl.sv rtl/umbic_ctrl_cosim.sv
 
-# one 64-count conversion at typical
+# One 64-count conversion at typical, VSIG above VCM. Its last line gives the input, the code, the
+# ideal code and where the comparator's input crossed in DE, against a rounding converter.
+VSIG ?= 0.5
 sim: all
-	signoff sim signoff/umbic.toml adc64 --corner tt --at vsig=0.5
+	rm -rf build/sim
+	signoff sim signoff/umbic.toml adc64 --corner tt --at vsig=$(VSIG) --out build/sim
+	@log=build/sim/spec/adc64/tt_vsig_$(VSIG)/run.log; test -f $$log || { echo "sim: no run log at $$log"; exit 1; }; \
+	awk -F' = ' '$$1 == "code" { code = $$2 } $$1 == "ideal" { ideal = $$2 } $$1 == "xfer_cnt" { xfer = $$2 } \
+	  END { if (code == "" || ideal == "") { print "sim: no code in the run log"; exit 1 } \
+	  printf "VIN = VCM + %s V: code %d, ideal %.3f, crossing %+.3f count against a rounding converter\n", "$(VSIG)", code, ideal, xfer }' $$log
 
 # The controller's sequence cases. A failing case passes CI only while it is listed, with its
 # reason, in tests/cases/ctrl_known_misses; a run that ends without its failures line fails.

@@ -7,7 +7,7 @@ VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {dvdd}
 IREF avdd ibias 10u
 RREF avdd ibias 10meg
-XBIAS ibias vbn vb avdd 0 bias
+XBIAS ibias vbn vbo vb avdd 0 bias
 
 * VCM and the integrator stand-in, each through 1 kOhm
 * Relative to VCM, VINT sits at +8 mV (op-amp offset) through AZ, overloads 1 V low,

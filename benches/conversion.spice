@@ -8,7 +8,8 @@
 .control
 save vavdd#branch v(vin) v(eoc) v(ovr) v(unr) v(dvdd) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0) v(drive) v(vcm_s) v(avdd) v(rst_n) v(xdut.vint)
-+ v(xdut.strobe_l) v(xdut.xcmp.latp) v(xdut.xcmp.latn) v(eoc_delayed)
++ v(xdut.strobe_l) v(xdut.xcmp.latp) v(xdut.xcmp.latn) v(eoc_delayed) v(xdut.xint.n) v(vcm)
++ v(xdut.s_in) v(xdut.s_ref) v(xdut.azn_h)
 
 if stop_at_eoc > 0
   stop when v(eoc_delayed) > 0.75
@@ -79,6 +80,45 @@ else
   let crossing = code - d_hit / (d_hit - d_prev)
   let xfer_cnt = crossing - (ideal - 0.5)
   echo "xfer_cnt = $&xfer_cnt"
+end
+
+* The summing node's mean in INT and in DE against its level at the end of AZ, and its ripple in
+* DE once the line has taken the step. The strobes must not move it, or the comparator sees VINT
+* displaced at every strobe.
+let n_rel = v(xdut.xint.n) - v(vcm)
+let azn_rel = v(xdut.azn_h) - v(avdd) / 2
+let in_rel = v(xdut.s_in) - v(dvdd) / 2
+let ref_rel = v(xdut.s_ref) - v(dvdd) / 2
+let t_azn = 0
+let t_in = 0
+let t_in_end = 0
+let t_ref = 0
+meas tran t_azn when azn_rel=0 fall=1 from=t_start
+meas tran t_in when in_rel=0 rise=1 from=t_start
+meas tran t_in_end when in_rel=0 fall=1 from=t_start
+meas tran t_ref when ref_rel=0 rise=1 from=t_start
+if t_azn = 0 | t_in = 0 | t_in_end = 0
+  echo "note: no summing-node figures (a phase edge is missing)"
+else
+  let az_from = t_azn - 5u
+  let az_to = t_azn - 10n
+  let int_from = t_in + 5u
+  meas tran n_az avg n_rel from=$&az_from to=$&az_to
+  meas tran n_int avg n_rel from=$&int_from to=$&t_in_end
+  let n_int_uv = (n_int - n_az) * 1e6
+  echo "n_int_uv = $&n_int_uv"
+  let de_from = t_ref + 3u
+  if t_ref > 0 & t_hit > de_from + 2u
+    meas tran n_de avg n_rel from=$&de_from to=$&t_hit
+    meas tran n_de_max max n_rel from=$&de_from to=$&t_hit
+    meas tran n_de_min min n_rel from=$&de_from to=$&t_hit
+    let n_de_uv = (n_de - n_az) * 1e6
+    let n_de_pp_uv = (n_de_max - n_de_min) * 1e6
+    echo "n_de_uv = $&n_de_uv"
+    echo "n_de_pp_uv = $&n_de_pp_uv"
+  else
+    echo "note: DE too short for the summing node's mean"
+  end
 end
 
 * lowest VINT after auto-zero, against the op-amp's output floor near 0.25 V; AZ takes 64 clocks

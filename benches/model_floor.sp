@@ -9,14 +9,14 @@ UMBIC model parameter: the op-amp's output floor
 vavdd avdd 0 {vdd}
 ibias avdd ibias 10u
 rbias avdd ibias 10meg
-xbias ibias vbn vb avdd 0 bias
+xbias ibias vbn vbo vb avdd 0 bias
 vcm cm 0 {vcm}
 
 vcmdrive cmdrive 0 {vcm}
 vdrive drive cmdrive 0
 rin drive x 100meg
 rfb x out 100meg
-xoa cm x out vbn avdd 0 opamp
+xoa cm x out vbo avdd 0 opamp
 xpre out cm preout preoutb vbn avdd 0 preamp
 
 .option method=gear reltol=1e-6 abstol=1e-14 vntol=1e-9

@@ -10,7 +10,7 @@ UMBIC model parameter: the residual offset after auto-zero
 vavdd avdd 0 {vdd}
 ibias avdd ibias 10u
 rbias avdd ibias 10meg
-xbias ibias vbn vb avdd 0 bias
+xbias ibias vbn vbo vb avdd 0 bias
 vcmsource vcm_s 0 {vcm}
 rcm vcm_s vcm 1k
 
@@ -24,7 +24,7 @@ vaznb azn_b 0 pwl(0 0 5u 0 5.005u {vdd})
 vazx azx 0 pwl(0 {vdd} 6u {vdd} 6.005u 0)
 vazxb azx_b 0 pwl(0 0 6u 0 6.005u {vdd})
 
-xint u vint vcm vbn azn azn_b azx azx_b avdd 0 integrator
+xint u vint vcm vbo azn azn_b azx azx_b avdd 0 integrator
 xpre vint vcm preout preoutb vbn avdd 0 preamp
 
 * meas keeps about seven digits, so it reads the few millivolts across Cint rather than VINT

@@ -9,7 +9,7 @@ UMBIC model parameter: the comparator's lag
 vavdd avdd 0 {vdd}
 ibias avdd ibias 10u
 rbias avdd ibias 10meg
-xbias ibias vbn vb avdd 0 bias
+xbias ibias vbn vbo vb avdd 0 bias
 
 vcm cmsrc 0 {vdd/2}
 rcm cmsrc inn 1k

@@ -6,7 +6,7 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 10u
 rbias avdd ibias 10meg
-xbias ibias vbn vb avdd 0 bias
+xbias ibias vbn vbo vb avdd 0 bias
 voff off 0 0
 
 * strobe high in the low half of each clock, from 0.5 us on

@@ -10,7 +10,7 @@ UMBIC noise estimate of the integrator front end
 Vavdd avdd 0 {vdd}
 Ibias avdd ibias 10u
 Rbias avdd ibias 10meg
-Xbias ibias vbn vb avdd 0 bias
+Xbias ibias vbn vbo vb avdd 0 bias
 Vcm vcmsrc 0 {vdd/2}
 Rcm vcmsrc vcm 1k
 
@@ -24,7 +24,7 @@ Xrint u n 0 rint
 Xcff u n 0 cff
 Xcint n vint 0 cint
 Xcaz x n 0 caz
-XOA vcm x vint vbn avdd 0 opamp
+XOA vcm x vint vbo avdd 0 opamp
 XSW n x vint vcm low high low high avdd 0 azsw
 Vlow low 0 0
 Vhigh high 0 {vdd}

@@ -12,14 +12,14 @@ Vavdd avdd 0 {vdd}
 * bias and VCM for the integrator loop
 Ibias1 avdd ibias1 10u
 Rbias1 avdd ibias1 10meg
-Xbias1 ibias1 vbn1 vb1 avdd 0 bias
+Xbias1 ibias1 vbn1 vbo1 vb1 avdd 0 bias
 Vcm1 vcmsrc1 0 {vdd/2}
 Rcm1 vcmsrc1 vcm1 1k
 
 * bias and VCM for the auto-zero loop
 Ibias2 avdd ibias2 10u
 Rbias2 avdd ibias2 10meg
-Xbias2 ibias2 vbn2 vb2 avdd 0 bias
+Xbias2 ibias2 vbn2 vbo2 vb2 avdd 0 bias
 Vcm2 vcmsrc2 0 {vdd/2}
 Rcm2 vcmsrc2 vcm2 1k
 
@@ -30,7 +30,7 @@ Xrint1 u1 n1 0 rint
 Xcff1 u1 n1 0 cff
 Xcint1 n1 vint1 0 cint
 Xcaz1 x1 n1 0 caz
-XOA1 vcm1 x1 out1 vbn1 avdd 0 opamp
+XOA1 vcm1 x1 out1 vbo1 avdd 0 opamp
 XSW1 n1 x1 vint1 vcm1 low1 high1 low1 high1 avdd 0 azsw
 Vlow1 low1 0 0
 Vhigh1 high1 0 {vdd}
@@ -49,7 +49,7 @@ Xrint2 vcm2 n2 0 rint
 Xcff2 vcm2 n2 0 cff
 Xcint2 n2 vint2 0 cint
 Xcaz2 x2 n2 0 caz
-XOA2 vcm2 x2 out2 vbn2 avdd 0 opamp
+XOA2 vcm2 x2 out2 vbo2 avdd 0 opamp
 XSW2 n2 x2 vint2 vcm2 high2 low2 high2 low2 avdd 0 azsw
 Vlow2 low2 0 0
 Vhigh2 high2 0 {vdd}

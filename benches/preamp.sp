@@ -7,7 +7,7 @@ UMBIC comparator preamp gain and stored-offset range
 vavdd avdd 0 {vdd}
 ibias avdd ibias 10u
 rbias avdd ibias 10meg
-xbias ibias vbn vb avdd 0 bias
+xbias ibias vbn vbo vb avdd 0 bias
 vcm cm 0 {vdd/2}
 
 * differential input about VCM

@@ -20,7 +20,7 @@ rcm vcm_s vcm 1k
 * bias input, 10 uA from AVDD with 10 MOhm across
 ibias avdd ibias 10u
 rbias avdd ibias 10meg
-xbias ibias vbn vb avdd 0 bias
+xbias ibias vbn vbo vb avdd 0 bias
 
 * U as the mux would drive it: VCM through AZ, 100 mV above for 6 us, so that VINT falls about
 * 0.4 mV (0.28 to 0.7 mV over the corners), then 12 mV below, so that VINT climbs back through
@@ -40,7 +40,7 @@ voosb oos_b 0 pwl(0 0 8u 0 8.005u {vdd})
 * strobe every microsecond from 9.5 us, high for half a clock
 vstrobe strobe 0 pulse(0 {vdd} 9.5u 5n 5n 495n 1u)
 
-xint u vint vcm vbn azn azn_b azx azx_b avdd 0 integrator
+xint u vint vcm vbo azn azn_b azx azx_b avdd 0 integrator
 xcmp vint vcm vbn vb oos oos_b strobe latched avdd 0 comparator
 xdown latched decision dvdd 0 lvldn
 cdecision decision 0 20f

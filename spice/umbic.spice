@@ -7,7 +7,7 @@
 .subckt umbic vin vcm vrefn ibias clk rst_n len code9 code8 code7 code6 code5 code4 code3
 + code2 code1 code0 eoc ovr unr avdd avss dvdd
 
-XBIAS ibias vbn vb avdd avss bias
+XBIAS ibias vbn vbo vb avdd avss bias
 XSENSE dvdd off vbn avdd avss dvdd_sense
 
 * controller phases up to AVDD
@@ -20,7 +20,7 @@ XUPOOS oos oos_h oos_hb off dvdd avdd avss lvlup
 XUPSTB strobe strobe_h strobe_hb off dvdd avdd avss lvlup
 
 XMUX vin vrefn vcm u s_in_h s_in_hb s_ref_h s_ref_hb s_cm_h s_cm_hb avdd avss inmux
-XINT u vint vcm vbn azn_h azn_hb azx_h azx_hb avdd avss integrator
+XINT u vint vcm vbo azn_h azn_hb azx_h azx_hb avdd avss integrator
 XDLY strobe_h strobe_l vbn avdd avss delay
 XCMP vint vcm vbn vb oos_h oos_hb strobe_l latched avdd avss comparator
 XDOWN latched comp dvdd avss lvldn
@@ -34,6 +34,8 @@ CWVINT vint avss 15f
 CWVCM vcm avss 25f
 * bias lines: vbn to every block, 1000 um; vb to the latch, 200 um
 CWVBN vbn avss 50f
+* vbo: bias cell to the op-amp, 300 um
+CWVBO vbo avss 15f
 CWVB vb avss 10f
 * phase lines, level shifters to the mux, the switches and the latch, 300 um each
 CWSIN s_in_h avss 15f

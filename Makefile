@@ -16,7 +16,7 @@ KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON_EXE) /opt/eda/bin/python,
   $(shell $(python) -c 'import klayout.db' >/dev/null 2>&1 && echo $(python))))
 
 .PHONY: all netlist ctrl sim test test-ctrl logic-reset logic-bench test-model test-logic logic flow test-flow signoff \
-  clean test-rules rules layout merged test-merge plots-layout test-offset offset-convergence crossings fullscale mismatch plots \
+  clean test-rules rules layout merged test-merge test-asym plots-layout test-offset offset-convergence crossings fullscale mismatch plots \
   schematic-compare
 
 all: netlist ctrl layout merged
@@ -256,6 +256,10 @@ test-model:
 test-merge:
 	tclsh tests/merge_known.tcl
 
+# Known answers of the pair capacitance asymmetry that the drawn cells' benches print
+test-asym:
+	tclsh tests/asym_known.tcl
+
 # LU.b and wide-line spacing, our own script on cases from tests/cases/rules
 test-rules:
 	@python="$(KLAYOUT_PYTHON)"; test -n "$$python" || { echo "no Python with klayout: tried $(PYTHON_EXE) /opt/eda/bin/python"; exit 1; }; \
@@ -268,7 +272,7 @@ rules:
 
 # The offset bench's known answer runs beside the sign-off; its report is printed first, so that
 # the converter's verdict stays the last line.
-test: all rules test-ctrl test-logic test-flow test-rules test-model test-merge
+test: all rules test-ctrl test-logic test-flow test-rules test-model test-merge test-asym
 	@mkdir -p build/logs; \
 	$(MAKE) --no-print-directory test-offset > build/logs/test-offset.log 2>&1 & offset=$$!; \
 	$(MAKE) --no-print-directory signoff > build/logs/signoff.log 2>&1; status=$$?; \

@@ -9,18 +9,24 @@ IREF avdd ibias 10u
 RREF avdd ibias 10meg
 XBIAS ibias vbn vbo vb avdd 0 bias
 
-* VCM and the integrator stand-in, each through 1 kOhm
-* Relative to VCM, VINT sits at +8 mV (op-amp offset) through AZ, overloads 1 V low,
-* returns to 1 mV above and then 1 mV below its start level, and last ramps from
-* 1.5 mV below to 1.5 mV above it at 20 uV per strobe for the trip point.
+* VCM and the integrator stand-in, each through 1 kOhm. Relative to VCM, VINT sits at +8 mV
+* (op-amp offset) through AZ and overloads 1 V low. Then, as in DE, it moves up at the DE slope
+* of 0.683 mV/us, stepping at the rising edges of 23 and 24 us so that it stands 1 mV above and
+* then 1 mV below its AZ level at the strobes that follow. Last it ramps from 1.5 mV below to
+* 1.5 mV above that level at 20 uV per strobe for the trip point.
 VCM cmsrc 0 {vdd/2}
 RCM cmsrc inn 1k
-VINT intsrc cmsrc PWL(0 8m 21.6u 8m 21.605u -992m 22.6u -992m 22.605u 9m
-+ 23.6u 9m 23.605u 7m 25.6u 7m 25.605u 6.5m 175.6u 9.5m)
+VINT intsrc cmsrc PWL(0 8m 21.6u 8m 21.605u -992m 22.6u -992m 22.605u 7m 23u 7m 23.005u 8.426m
++ 24u 9.109m 24.005u 6.426m 25u 7.109m 25.005u 6.5m 25.6u 6.5m 175.6u 9.5m)
 RINT intsrc inp 1k
 
-* strobe half a clock after each counting edge
-VCLK clk 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
+* The controller's strobe at DVDD with the bridges' 1 ns edges, high in the low half of each
+* clock, through its level shifter and the delay cell to the latch, as in the converter
+VSTB strobe 0 PULSE(0 {dvdd} 0.5u 1n 1n 499n 1u)
+VOFF off 0 0
+XUP strobe strobe_h strobe_hb off dvdd avdd 0 lvlup
+XDLY strobe_h clk vbn avdd 0 delay
+CWSTB clk 0 15f
 
 * S_oos opens in the middle of a reset half, after 20 us of AZ
 VOOS oos 0 PWL(0 {vdd} 20.25u {vdd} 20.255u 0)
@@ -38,11 +44,12 @@ CLOAD qd 0 20f
 * so it is started with q low.
 .ic v(q)=0 v(xcomp.xlat.qb)={vdd}
 
-* The largest step is 10 ns, not the 1 ns print step: the step control still resolves the strobe
-* edges, and at tt the four figures came out the same as with 1 ns, in less than half the time.
+* The largest step is 5 ns, not the 1 ns print step: the step control still resolves the strobe
+* edges, and at tt 5 ns and 2 ns gave the same figures. With 10 ns the run stopped on "timestep
+* too small" at the delay cell's sink node.
 .control
 save v(clk) v(qd) v(intsrc) v(cmsrc) v(avdd) v(dvdd)
-tran 1n 176u 0 10n
+tran 1n 176u 0 5n
 
 * the trip point is read at the source, since the strobe edge kicks the 1 kOhm node
 let vsrc = v(intsrc) - v(cmsrc)
@@ -62,26 +69,34 @@ let tq_fall = -1
 let tflip = -1
 let tstrobe = -1
 let vflip = -1
+let vod_rise = -1
+let vod_fall = 1
 
 meas tran vaz find vsrc at=20.2u
-meas tran qbefore_rise find v(qd) at=23.45u
-meas tran qbefore_fall find v(qd) at=24.45u
-meas tran qbefore_ramp find v(qd) at=26.45u
+meas tran qbefore_rise find v(qd) at=23.6u
+meas tran qbefore_fall find v(qd) at=24.6u
+meas tran qbefore_ramp find v(qd) at=26.6u
 
-* +1 mV after the overload, then -1 mV
-meas tran tclk_rise when v(clk)=$&vhalf rise=1 td=23.4u
-meas tran tq_rise when v(qd)=$&dhalf rise=1 td=23.4u
-meas tran tclk_fall when v(clk)=$&vhalf rise=1 td=24.4u
-meas tran tq_fall when v(qd)=$&dhalf fall=1 td=24.4u
+* 1 mV above the AZ level at the strobe after the 23 us edge, then 1 mV below after the 24 us edge
+meas tran tclk_rise when v(clk)=$&vhalf rise=1 td=23.5u
+meas tran tq_rise when v(qd)=$&dhalf rise=1 td=23.5u
+meas tran tclk_fall when v(clk)=$&vhalf rise=1 td=24.5u
+meas tran tq_fall when v(qd)=$&dhalf fall=1 td=24.5u
+meas tran vod_rise find vsrc at=$&tclk_rise
+meas tran vod_fall find vsrc at=$&tclk_fall
 
 * trip point: the strobe that first returns q high on the ramp
-meas tran tflip when v(qd)=$&dhalf rise=1 td=26.4u
+meas tran tflip when v(qd)=$&dhalf rise=1 td=26.5u
 let tsearch = tflip - 1u
 meas tran tstrobe when v(clk)=$&vhalf rise=1 td=$&tsearch
 meas tran vflip find vsrc at=$&tstrobe
 
 if vaz < 0 or tclk_rise < 0 or tq_rise < 0 or tclk_fall < 0 or tq_fall < 0
   echo "comp: a decision measure failed"
+  quit 1
+end
+if tclk_rise > 24u or tclk_fall > 25u or tq_rise > 24u or tq_fall > 25u
+  echo "comp: a decision came after its clock"
   quit 1
 end
 if tflip < 0 or tstrobe < 0 or vflip < -0.5
@@ -96,10 +111,20 @@ end
 let tdec_rise = (tq_rise - tclk_rise)*1e9
 let tdec_fall = (tq_fall - tclk_fall)*1e9
 let tdec = max(tdec_rise, tdec_fall)
+let tstep_rise = (tq_rise - 23u)*1e9
+let tstep_fall = (tq_fall - 24u)*1e9
+let tstep = max(tstep_rise, tstep_fall)
+let od_rise = (vod_rise - vaz)*1e3
+let od_fall = (vod_fall - vaz)*1e3
 let trip = (vflip - vaz)*1e3
 echo "tdec_ns = $&tdec"
 echo "tdec_rise_ns = $&tdec_rise"
 echo "tdec_fall_ns = $&tdec_fall"
+echo "tstep_ns = $&tstep"
+echo "tstep_rise_ns = $&tstep_rise"
+echo "tstep_fall_ns = $&tstep_fall"
+echo "overdrive_rise_mv = $&od_rise"
+echo "overdrive_fall_mv = $&od_fall"
 echo "trip_mv = $&trip"
 quit 0
 .endc

@@ -47,6 +47,19 @@ The strobe delay kicked the shared bias line
    kicked the line at every strobe. A 1 MOhm and 1 pF filter now feeds that gate, and the same
    tt conversion gave 0.15 count, with X 0.09 mV lower in DE, the op-amp's own lag.
 
+The strobe path still rippled the summing node
+   With the delay cell's sink behind its own filter, the summing node N still moved by about
+   350 uV peak to peak at every DE strobe at tt (vsig 0.5 V), and VINT with it, while vbn
+   carried a 1 mV kick from the delay cell at each strobe. The op-amp's tail and second-stage
+   sources sat on vbn. The bias cell now gives the op-amp its own branch, vbo, taken from the
+   reference diode through 1 MOhm of rhigh into 4 pF of cmim. In the same conversion (adc64,
+   tt, vsig 0.5 V, schematic bias) N is flat in DE at about -90 uV from its AZ level, which is
+   the op-amp's tracking error for the DE slope at its 1 MHz GBW, and vbo stays within 4 uV
+   while vbn still moves by 1 mV. The crossing moved from 0.109 to -0.035 count, because the
+   ripple had displaced VINT by about 100 uV at every strobe. The conversion decks print the
+   summing node's mean in INT and in DE against its AZ level and its ripple in DE
+   (n_int_uv, n_de_uv, n_de_pp_uv).
+
 Op-amp and auto-zero switches
 -----------------------------
 
@@ -120,6 +133,20 @@ The trip point read 16 mV off
    source, at the strobe edge. The latch kicks that node at the edge, so the first tt run
    printed a trip level of -15.9 mV. The bench now reads the source voltage at the same instant,
    and the same run gave 0.018 mV.
+
+The decision bench bypassed the strobe path
+   The comp bench stepped its 1 mV overdrive 0.9 us before an ideal 5 ns strobe on the latch,
+   so the preamp had settled for ten time constants and the level shifter and the delay cell
+   were left out: a preamp ten times slower would still have passed. The strobe is now the
+   controller's, at DVDD with 1 ns edges, through lvlup and the delay cell, and VINT moves at the
+   DE slope, stepping at the rising edge that starts the DE clock so that it stands 1 mV above
+   (then below) its AZ level at the strobe. tdec_ns is still timed from the strobe at the latch,
+   and tstep_ns from the input step. With a 10 ns largest step the tt run stopped on "timestep
+   too small" at the delay cell's sink node, so the bench steps at most 5 ns (5 and 2 ns gave the
+   same figures at tt). On the schematic latch and preamp extracted: tdec 1.33 ns at tt, 2.07 ns
+   at ss_hot, 2.05 ns at ss_hot_bcs, 1.89 ns at ss_cold and 0.97 ns at ff_cold; tstep 779 to
+   852 ns, and the overdrive at the strobe 0.956 mV at ss_hot_bcs, where the strobe comes
+   earliest, and 0.998 to 1.006 mV elsewhere.
 
 Offset bench
 ------------

@@ -216,9 +216,14 @@ crossings: all
 	signoff sim sweeps/crossings.toml adc64 pwrup --corner $(CROSSINGS_TRANSIENT) \
 	  --samples 0 --at vsig=0.5 --out build/crossings/converter
 
-# Near-full-scale 1024-count conversions at ss_hot_bcs, where the integrator swings furthest.
+# Near-full-scale 1024-count conversions at tt and at ss_hot_bcs, where the integrator swings
+# furthest, on transistors and on the model beside them. FULLSCALE_CORNERS and FULLSCALE_VSIG
+# narrow the sweep.
+FULLSCALE_CORNERS ?= tt,ss_hot_bcs
+FULLSCALE_VSIG ?= 0.9,1.0
 fullscale: all
-	signoff sim sweeps/fullscale.toml fullscale --corner ss_hot_bcs --at vsig=0.9,1.0 --out build/fullscale
+	signoff sim sweeps/fullscale.toml fullscale fullscale_model --corner $(FULLSCALE_CORNERS) \
+	  --at vsig=$(FULLSCALE_VSIG) --out build/fullscale
 
 # 100 fixed seeds of the residual offset and of the comparator's trip level at tt.
 # The two benches run side by side, each in its own folder, on MISMATCH_JOBS cores between them.

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 // Conversions of umbic_model for the model bench. +vsig=A,B,C converts each input once in the
-// 64-count mode and prints its code; +ramp locates every code transition of the 1024-count mode
-// and prints INL and DNL, and +csv=FILE writes the transfer there.
+// 64-count mode (with +long in the 1024-count mode) and prints its code; +ramp locates every code
+// transition of the 1024-count mode and prints INL and DNL, and +csv=FILE writes the transfer there.
 
 `ifndef MODEL_PARAMS
 `define MODEL_PARAMS
@@ -128,6 +128,8 @@ module umbic_model_tb;
     string part;
     int result, start;
     logic over, under;
+    real counts;
+    counts = len ? 1024.0 : 64.0;
     start = 0;
     for (int i = 0; i <= list.len(); i++) begin
       if (i == list.len() || list[i] == ",") begin
@@ -139,7 +141,7 @@ module umbic_model_tb;
         // where the comparator's input crossed, interpolated between the last two strobes, against
         // a rounding converter, as the conversion decks print it
         $display("model vsig = %g xfer = %.4f", v,
-                 result - dut.margin / (dut.margin - dut.margin_before) - (64.0 * v / 1.024 - 0.5));
+                 result - dut.margin / (dut.margin - dut.margin_before) - (counts * v / 1.024 - 0.5));
         start = i + 1;
       end
     end
@@ -147,7 +149,7 @@ module umbic_model_tb;
 
   initial begin
     string list;
-    if ($test$plusargs("ramp")) len = 1'b1;
+    if ($test$plusargs("ramp") || $test$plusargs("long")) len = 1'b1;
     #2250 rst_n = 1'b1;
     if ($value$plusargs("vsig=%s", list)) agree(list);
     if ($test$plusargs("ramp")) ramp();

@@ -1,15 +1,16 @@
 #!/usr/bin/env tclsh
-# UMBIC model benches: block decks at signoff's corner and the model's parameters, then either the
-# model's 1024-count ramp (ramp) or three transistor conversions against the model (agree)
+# UMBIC model benches: block decks at signoff's corner and the model's parameters, then the model's
+# 1024-count ramp (ramp), three transistor conversions against the model (agree), or the model's
+# 1024-count conversion of $SIGNOFF_VSIG (long)
 #
-# usage: tclsh scripts/model_bench.tcl ramp|agree [-j JOBS]   (run by signoff, from the project's root)
+# usage: tclsh scripts/model_bench.tcl ramp|agree|long [-j JOBS]   (run by signoff, from the project's root)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts model_lib.tcl]
 
 set mode [lindex $argv 0]
-if {$mode ni {ramp agree}} {
-    puts "error: the first argument must be ramp or agree, not '$mode'"
+if {$mode ni {ramp agree long}} {
+    puts "error: the first argument must be ramp, agree or long, not '$mode'"
     exit 1
 }
 set jobs 1
@@ -248,6 +249,26 @@ if {$mode eq "ramp"} {
         fail $message
     }
     puts "bench_minutes = [format %.1f [expr {([clock seconds] - $started) / 60.0}]]"
+    exit 0
+}
+
+# the model's own 1024-count conversion, for the full-scale sweep beside the transistors
+if {$mode eq "long"} {
+    if {![info exists env(SIGNOFF_VSIG)]} {
+        fail "no vsig for the 1024-count conversion"
+    }
+    set vsig $env(SIGNOFF_VSIG)
+    if {[catch {exec vvp -n $vvp +long +vsig=$vsig 2>@1} output]} {
+        fail "model conversion failed: $output"
+    }
+    if {![regexp {model vsig = \S+ code = (\d+) ovr = (\d) unr = (\d)} $output -> code ovr unr]
+            || ![regexp {model vsig = \S+ xfer = (\S+)} $output -> xfer]} {
+        fail "no model code for vsig $vsig"
+    }
+    puts "model_code = $code"
+    puts "model_ideal = [expr {1024.0 * $vsig / 1.024}]"
+    puts "model_ovr = $ovr"
+    puts "model_xfer_cnt = $xfer"
     exit 0
 }
 

@@ -2,6 +2,8 @@ UMBIC input mux alone: on-resistance, break-before-make, close delay and the flo
 
 .include $ROOT/spice/rint.spice
 .include $ROOT/spice/cff.spice
+* the level shifters' schematic, which drives the mux as in the converter
+.include $ROOT/build/xschem/lvlup.spice
 
 * supplies and references, VCM and VREFN through 1 kOhm as on the converter's bench
 vavdd avdd 0 {vdd}
@@ -41,15 +43,22 @@ xcff u n 0 cff
 cwu u 0 10f
 vn n 0 {vdd/2}
 
-* A second mux on the same phases, with its output held at least 0.5 V from both inputs of each
-* hand-over, so that each gate's conductance can be read from its own input current well
-* above the currents that the gate edges couple in.
+* Two more muxes on the same phases, their outputs held 0.1 V above and below the middle of
+* each hand-over's two inputs. The edges couple the same currents into both copies' inputs,
+* so the difference of the two input currents is the channel's alone, and each gate's
+* conductance is read from it.
 xprobe pin pref pcm up s_in s_in_b s_ref s_ref_b s_cm s_cm_b avdd 0 inmux
+xprobe2 pin2 pref2 pcm2 up2 s_in s_in_b s_ref s_ref_b s_cm s_cm_b avdd 0 inmux
 vpin pin 0 {vdd/2+0.5}
 vpref pref 0 {vdd/2-1.024}
 vpcm pcm 0 {vdd/2}
-vup up 0 pwl(0 {vdd/2-0.5} 500n {vdd/2-0.5} 510n {vdd/2-0.262} 1000n {vdd/2-0.262}
-+ 1010n {vdd/2-0.512} 1400n {vdd/2-0.512} 1410n {vdd/2-0.5} 2200n {vdd/2-0.5} 2210n {vdd/2-0.262})
+vpin2 pin2 0 {vdd/2+0.5}
+vpref2 pref2 0 {vdd/2-1.024}
+vpcm2 pcm2 0 {vdd/2}
+vup up 0 pwl(0 {vdd/2+0.35} 500n {vdd/2+0.35} 510n {vdd/2-0.162} 1000n {vdd/2-0.162}
++ 1010n {vdd/2-0.412} 1400n {vdd/2-0.412} 1410n {vdd/2+0.35} 2200n {vdd/2+0.35} 2210n {vdd/2-0.162})
+vup2 up2 0 pwl(0 {vdd/2+0.15} 500n {vdd/2+0.15} 510n {vdd/2-0.362} 1000n {vdd/2-0.362}
++ 1010n {vdd/2-0.612} 1400n {vdd/2-0.612} 1410n {vdd/2+0.15} 2200n {vdd/2+0.15} 2210n {vdd/2-0.362})
 
 * A third mux for the on-resistance sweep: its phases at AVDD, its output swept and its
 * inputs 1 mV above, each through its own ammeter.
@@ -71,7 +80,7 @@ vrscmb rs_cm_b 0 0
 .option method=gear reltol=1e-4
 
 .control
-save u ph_in ph_ref ph_cm i(vpin) i(vpref) i(vpcm) v(up) v(pin) v(pref) v(pcm)
+save u ph_in ph_ref ph_cm i(vpin) i(vpref) i(vpcm) i(vpin2) i(vpref2) i(vpcm2)
 save i(vrin) i(vrref) i(vrcm)
 let failed = 0
 
@@ -114,9 +123,9 @@ tran 0.1n 2600n
 let half = dvdd_run/2
 
 * conductance of each probe gate, read against 1 uS (1 MOhm)
-let g_in = abs(i(vpin))/(abs(v(pin) - v(up)) + 1m)
-let g_ref = abs(i(vpref))/(abs(v(pref) - v(up)) + 1m)
-let g_cm = abs(i(vpcm))/(abs(v(pcm) - v(up)) + 1m)
+let g_in = abs(i(vpin) - i(vpin2))/0.2
+let g_ref = abs(i(vpref) - i(vpref2))/0.2
+let g_cm = abs(i(vpcm) - i(vpcm2))/0.2
 let gon = 1u
 
 * Each measure starts from -1, because a failed meas keeps its old value.
@@ -182,12 +191,21 @@ echo "close_delay_in_ns = $&close_in"
 echo "close_delay_ref_ns = $&close_ref"
 echo "close_delay_cm_ns = $&close_cm"
 
-* Step of the floating U from just before each edge to the new gate closing. In the second
-* hand-over Rint also discharges U towards N, at about 0.5 V / 25 MOhm.
+* Step of the floating U from just before each edge to the new gate reaching 10 nS, where it
+* has not yet moved U. In the second hand-over Rint also discharges U towards N, at about
+* 0.5 V / 25 MOhm.
+let start_a = -1
+let start_b = -1
+meas tran start_a when g_in=10n rise=last from=open_a to=close_a
+meas tran start_b when g_ref=10n rise=last from=open_b to=close_b
+if start_a < open_a or start_a > close_a or start_b < open_b or start_b > close_b
+  echo "error: the float was not measured"
+  quit 1
+end
 meas tran u_a0 find v(u) at=195n
-meas tran u_a1 find v(u) at=close_a
+meas tran u_a1 find v(u) at=start_a
 meas tran u_b0 find v(u) at=695n
-meas tran u_b1 find v(u) at=close_b
+meas tran u_b1 find v(u) at=start_b
 let du_in = (u_a1 - u_a0)*1000
 let du_ref = (u_b1 - u_b0)*1000
 echo "float_step_cm_in_mv = $&du_in"

@@ -12,7 +12,7 @@ set x_left -1.5
 set low [expr {-$strip}]
 set block_width 32.0
 
-# Each rhigh is drawn as four 20 um bars in series, so that it fits beside the cap.
+# Each rhigh is drawn as four 16.5 um bars in series, so that it fits beside the cap.
 # Magic writes no nSD for it, and layout/rhigh_nsd.py adds that to the GDS afterwards.
 proc place_resistor {inst x y w l} {
     box 0 0 0 0
@@ -106,7 +106,7 @@ set x_u [expr {[dict get $rows cm x_g] + 2.0}]
 
 # The last cap stands past U's trunk, so the rings reach beyond it: four bars, their gap and
 # the cap itself right of the gate node's trunk.
-set right_edge [expr {max($x_u + 2.0, [dict get $rows cm x_g] + 2.5 + 4 * 2.5 + 2.0 + 11.5 + 2.0)}]
+set right_edge [expr {max($x_u + 2.0, [dict get $rows cm x_g] + 2.5 + 4 * 2.5 + 2.0 + 10.5 + 2.0)}]
 
 # device terminals and gates onto their straps
 set taps {}
@@ -197,7 +197,7 @@ foreach {key source phase complement others} $blocks {
     set x_g [dict get $rows $key x_g]
     set bars {}
     foreach bar {0 1 2 3} {
-        lappend bars [place_resistor xr${bar}_$key [expr {$x_g + 2.5 + 2.5 * $bar}] $r_y 0.5 20]
+        lappend bars [place_resistor xr${bar}_$key [expr {$x_g + 2.5 + 2.5 * $bar}] $r_y 0.5 16.5]
     }
     set r_top [expr {max($r_top, [lindex [dict get [lindex $bars 0] bbox] 3])}]
     foreach {from to end} {0 1 top 1 2 bottom 2 3 top} {
@@ -218,7 +218,7 @@ foreach {key source phase complement others} $blocks {
 # caps beside the bars: bottom plate onto the well ring, top plate onto the gate node
 foreach {key source phase complement others} $blocks {
     box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim xc_$key w 11 l 11
+    magic::gencell sg13g2::cap_cmim xc_$key w 10 l 10
     select cell xc_$key
     move to [draw::grid [expr {[dict get $rows $key bars_right] + 2.0}]]um [draw::grid $r_y]um
     lassign [box values] x1 y1 x2 y2

@@ -14,14 +14,14 @@ while another gate's node is low (closed), and
 with the stack below it makes the three drivers
 a mutual exclusion, so two phases asked for at
 once close only one gate} 160 -800 0 0 0.2 0.2 {}
-T {0.18 pF to AVDD: the node follows
+T {0.15 pF to AVDD: the node follows
 AVDD up at power-up, so the gate
 starts open} 480 -600 0 0 0.2 0.2 {}
-T {rhigh 80 um x 0.5 um, about 220 kOhm:
-with the 0.18 pF the gate closes 25 ns
-after the other has opened at ss, 85 C
-with bcs passives, where this RC is
-shortest, and 61 ns at ss, 0 C, wcs} 60 -400 0 0 0.2 0.2 {}
+T {rhigh 66 um x 0.5 um, about 180 kOhm: with the
+0.15 pF and the node's 40 fF of wiring the gate
+closes 25.6 ns after the other has opened at ss,
+85 C with bcs passives, where this RC is shortest,
+and 58 ns at ss, 0 C, wcs (extracted layout)} 60 -400 0 0 0.2 0.2 {}
 T {stack 1u/0.45u, small against
 the rhigh; it closes this gate
 only while the other two gate
@@ -282,8 +282,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 160 -540 0 0 {name=MPA_IN l=0.45u w=2u ng=1 m=1 m
 C {lab_pin.sym} 110 -540 0 0 {name=l1 lab=g_ref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 -540 0 0 {name=MPB_IN l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -540 0 0 {name=l2 lab=g_cm}
-C {sg13g2_pr/cap_cmim.sym} 460 -540 2 0 {name=C_IN model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 20 -380 0 0 {name=R_IN w=0.5e-6 l=80e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 460 -540 2 0 {name=C_IN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 20 -380 0 0 {name=R_IN w=0.5e-6 l=66e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -290 0 0 {name=MNA_IN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -50 -290 0 0 {name=l3 lab=g_ref}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -190 0 0 {name=MNB_IN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -301,8 +301,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -540 0 0 {name=MPA_REF l=0.45u w=2u ng=1 m=1
 C {lab_pin.sym} 1210 -540 0 0 {name=l7 lab=g_cm}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -540 0 0 {name=MPB_REF l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 -540 0 0 {name=l8 lab=g_in}
-C {sg13g2_pr/cap_cmim.sym} 1560 -540 2 0 {name=C_REF model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 1120 -380 0 0 {name=R_REF w=0.5e-6 l=80e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1560 -540 2 0 {name=C_REF model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1120 -380 0 0 {name=R_REF w=0.5e-6 l=66e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -290 0 0 {name=MNA_REF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1050 -290 0 0 {name=l9 lab=g_cm}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -190 0 0 {name=MNB_REF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -321,8 +321,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2360 -540 0 0 {name=MPA_CM l=0.45u w=2u ng=1 m=1 
 C {lab_pin.sym} 2310 -540 0 0 {name=l14 lab=g_in}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2520 -540 0 0 {name=MPB_CM l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2470 -540 0 0 {name=l15 lab=g_ref}
-C {sg13g2_pr/cap_cmim.sym} 2660 -540 2 0 {name=C_CM model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 2220 -380 0 0 {name=R_CM w=0.5e-6 l=80e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2660 -540 2 0 {name=C_CM model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 2220 -380 0 0 {name=R_CM w=0.5e-6 l=66e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -290 0 0 {name=MNA_CM l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2150 -290 0 0 {name=l16 lab=g_in}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -190 0 0 {name=MNB_CM l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

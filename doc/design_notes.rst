@@ -200,6 +200,63 @@ The planted fault first chosen did not move a row
    true and complement phases instead, so S_azx is open in AZ and closed in the conversion,
    and the offset bench reads -130 mV at tt.
 
+Input mux
+---------
+
+Each of the three transmission gates (PMOS 3u and NMOS 1.5u at L 0.45 um) takes both of its
+gates from one driver node. That node is a NAND of the gate's own phase and the other two gates'
+nodes, with a 66 um rhigh in its pull-down and 0.15 pF of cmim to AVDD. A falling phase opens
+the gate within a few ns through the node's pull-up, while a rising phase closes it only once
+the other two nodes are high (open), and then one RC later. Two phases asked for at once close
+exactly one gate, because the three NANDs form a mutual exclusion. The inmux_cell bench drives
+the mux through lvlup cells and loads it with Rint and Cff into a summing node held at VCM.
+It gave the following on the extracted layout (commit d0fdaaa).
+
+==========  ===========  ================  ===============  ==============
+Corner      Ron worst    Break-before-     Close delay from  Float step at
+            (kOhm)       make, least (ns)  shifter input     S_CM to S_IN
+                                           (ns)              (mV)
+==========  ===========  ================  ===============  ==============
+tt          2.86         40.8              44.0 to 45.0      +1.3
+ss_hot      4.46         47.0              52.2 to 52.8      +2.4
+ss_cold     4.04         57.8              62.7 to 63.5      +3.4
+ss_hot_bcs  4.46         25.6              30.6 to 31.2      +1.3
+ff_cold     1.97         30.4              32.8 to 33.8      -0.3
+==========  ===========  ================  ===============  ==============
+
+The delay is shortest at ss_hot_bcs, where rhigh and cmim are both at their low corner and
+rhigh is hot. At the crossings with bcs passives at 85 C (ss at 3.6 V and ff at 3.0 and 3.6 V)
+the least break-before-make was 25.1 to 25.4 ns. The float step from S_IN to S_REF is -30 to
+-49 mV. It depends on VIN and includes Rint's discharge of the floating U towards N, which the
+bench does not separate.
+
+The gates' on-resistance at ss was above 5 kOhm with 2u and 1u
+   The review of the change found 6.59 kOhm at ss, 85 C with PMOS 2u and NMOS 1u, above the
+   plan's 5 kOhm over most of VIN. The gates are 3u and 1.5u, which read 4.46 kOhm at ss, 85 C
+   and 4.04 kOhm at ss, 0 C from 0.5 to 2.9 V.
+
+The first conductance probe read edge currents as a closed gate
+   The bench first read each gate's conductance from the input current of one copy of the mux
+   whose output was held between the two inputs. The edges of the gate and phase nodes couple
+   currents into the inputs that crossed the 1 uS threshold: at tt the S_IN gate seemed to open
+   1.4 ns after it had closed, and on the extraction S_REF seemed to close 3 ns after its edge.
+   The bench now holds two copies 0.1 V above and below the middle of the two inputs and reads
+   the conductance from the difference of their input currents, in which the coupled currents
+   cancel. The reading stays below 0.12 nS for a gate that is held open.
+
+The float step included the start of the closing
+   Read at the moment the new gate reached 1 uS, the S_CM to S_IN step was +32 mV at tt on the
+   schematic, because the slow closing had already pulled U towards VIN. It is now read where
+   the new gate reaches 10 nS, which gives +1.3 mV at tt on the extraction.
+
+The extraction closed the gates 40 % later than the schematic
+   Each gate node carries about 40 fF of wiring on the extraction, 16 fF of it between the
+   g_in and g_ref straps, which run side by side across the cell. With 80 um of rhigh and an
+   11 um cmim the break-before-make was 34.8 ns at ss_hot_bcs and 56.4 ns at tt on the
+   extraction, against 25.9 and 43.6 ns on the schematic. The RC is now sized on the
+   extraction, with 66 um and 10 um, which gives 25.6 to 57.8 ns over the five corners. The
+   schematic alone reads 18.3 ns at ss_hot_bcs and 30.6 ns at tt, because it has no wiring.
+
 Layout
 ------
 
@@ -296,6 +353,20 @@ Magic's extraction leaves the rhigh loads' own capacitance floating
    preamp's output pole therefore misses about a tenth of its load in the extracted runs. This
    is how Magic extracts the resistor, not a fault of the layout, and no row moves by it beyond
    the preamp lag that the xfer row already holds.
+
+The input mux is drawn by layout/inmux.tcl. The three gates and their drivers are three alike
+columns side by side, each with its NMOS (stack, inverter and gate) above one substrate strip
+and its PMOS (pull-ups, inverter and gate) in the well ring above. Every driver's rhigh is four
+16.5 um bars in series and its cmim sits beside them above the well. The gate nodes run across
+the cell on metal2 straps, and the inputs, phases and U come out on metal3 at the bottom edge.
+The phase complements are not used inside and get pads of their own. The cell passes DRC, LVS
+and extraction in its own configuration, whose row holds the break-before-make on the
+extraction.
+
+A driver's cap stood too close to the next driver's via stack
+   With the columns 26 um apart, the first two drivers' cmim came closer than the 1.64 um that
+   TM1.b allows to the next driver's TopMetal1 pad, where that gate node climbs to its own top
+   plate. The columns are now 32 um apart.
 
 Wired sheets and range flags
 ----------------------------

@@ -8,27 +8,27 @@ T {UMBIC input mux: VIN, VREFN or VCM onto U, each gate closing only after the o
 T {phase pull-up 2u/0.45u: recharges the
 gate node in about 2 ns, so the gate
 opens at once; the two beside it are
-the same size, for one row of fingers} -60 -800 0 0 0.2 0.2 {}
+the same size, for one row of fingers} -420 -820 0 0 0.2 0.2 {}
 T {interlock: each pull-up holds this gate open
 while another gate's node is low (closed), and
 with the stack below it makes the three drivers
 a mutual exclusion, so two phases asked for at
-once close only one gate} 160 -800 0 0 0.2 0.2 {}
+once close only one gate} -60 -820 0 0 0.2 0.2 {}
 T {0.15 pF to AVDD: the node follows
 AVDD up at power-up, so the gate
-starts open} 480 -600 0 0 0.2 0.2 {}
+starts open} 320 -760 0 0 0.2 0.2 {}
 T {rhigh 66 um x 0.5 um, about 180 kOhm: with the
 0.15 pF and the node's 40 fF of wiring the gate
 closes 25.6 ns after the other has opened at ss,
 85 C with bcs passives, where this RC is shortest,
-and 58 ns at ss, 0 C, wcs (extracted layout)} 60 -400 0 0 0.2 0.2 {}
+and 58 ns at ss, 0 C, wcs (extracted layout)} 90 -400 0 0 0.2 0.2 {}
 T {stack 1u/0.45u, small against
 the rhigh; it closes this gate
 only while the other two gate
 nodes are high (open)} -380 -220 0 0 0.2 0.2 {}
 T {inverter 1u and 0.5u: it drives only
 the NMOS gate, so both gates of the
-pair follow the one RC node} 360 -120 0 0 0.2 0.2 {}
+pair follow the one RC node} 360 40 0 0 0.2 0.2 {}
 T {3u/0.45u PMOS and 1.5u/0.45u NMOS:
 at most 4.5 kOhm from 0.5 to 2.9 V at
 ss, 85 C, and 4.0 kOhm at ss, 0 C;

@@ -154,7 +154,7 @@ before, so the ISFET output sees no load and no reference is disturbed.
 |---|---|
 | xschem/ | leaf cells: opamp, azsw, inmux, preamp, latch, lvlup, lvldn, bias, delay, dvdd_sense |
 | spice/ | levels above the leaves: rint, cff, integrator, comparator, ctrl, umbic |
-| layout/ | Magic Tcl scripts of the drawn cells (opamp, azsw, preamp) and their helpers |
+| layout/ | Magic Tcl scripts of the drawn cells (opamp, azsw, preamp, inmux) and their helpers |
 | rtl/ | umbic_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks for every row |
 | tests/ | the controller's Icarus tests, the rule script's tests, the offset check and the planted faults; tests/cases holds inputs we wrote |

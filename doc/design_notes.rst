@@ -226,9 +226,14 @@ ff_cold     1.97         30.4              32.8 to 33.8      -0.3
 
 The delay is shortest at ss_hot_bcs, where rhigh and cmim are both at their low corner and
 rhigh is hot. At the crossings with bcs passives at 85 C (ss at 3.6 V and ff at 3.0 and 3.6 V)
-the least break-before-make was 25.1 to 25.4 ns. The float step from S_IN to S_REF is -30 to
+the least break-before-make was 25.1 to 25.4 ns, and the close delay was shortest with ff
+devices at 3.6 V, 27.8 to 28.5 ns. The float step from S_IN to S_REF is -30 to
 -49 mV. It depends on VIN and includes Rint's discharge of the floating U towards N, which the
 bench does not separate.
+
+With this mux extracted and the present controller, which still opens S_CM half a clock before
+S_IN closes, the adc64 bench at tt read code 31 for vsig 0.5 V (xfer_cnt 0.165 count) and the
+offset bench at tt read -0.017 mV, against -0.200 mV with the 8u and 4u gates (commit 8bcceea).
 
 The gates' on-resistance at ss was above 5 kOhm with 2u and 1u
    The review of the change found 6.59 kOhm at ss, 85 C with PMOS 2u and NMOS 1u, above the

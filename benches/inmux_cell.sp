@@ -88,7 +88,12 @@ let failed = 0
 * vectors, so each maximum is kept in a variable.
 dc vra 0.5 2.9 0.02
 let ron = 1m/abs(i(vrcm))/1000
+let ron_max = -1
 meas dc ron_max max ron
+if ron_max <= 0
+  echo "error: no on-resistance measured"
+  quit 1
+end
 set ron_cm = "$&ron_max"
 alter @vrscm[dc] = 0
 alter @vrscmb[dc] = $&vdd_run
@@ -96,7 +101,12 @@ alter @vrsin[dc] = $&vdd_run
 alter @vrsinb[dc] = 0
 dc vra 0.5 2.9 0.02
 let ron = 1m/abs(i(vrin))/1000
+let ron_max = -1
 meas dc ron_max max ron
+if ron_max <= 0
+  echo "error: no on-resistance measured"
+  quit 1
+end
 set ron_in = "$&ron_max"
 alter @vrsin[dc] = 0
 alter @vrsinb[dc] = $&vdd_run
@@ -104,7 +114,12 @@ alter @vrsref[dc] = $&vdd_run
 alter @vrsrefb[dc] = 0
 dc vra 0.5 2.9 0.02
 let ron = 1m/abs(i(vrref))/1000
+let ron_max = -1
 meas dc ron_max max ron
+if ron_max <= 0
+  echo "error: no on-resistance measured"
+  quit 1
+end
 set ron_ref = "$&ron_max"
 let worst = $ron_cm
 if $ron_in > worst
@@ -138,8 +153,6 @@ let close_b = -1
 let t_c = -1
 let open_c = -1
 let close_c = -1
-let t_d = -1
-let t_e = -1
 
 * S_CM to S_IN
 meas tran t_a when v(ph_cm)=half fall=1
@@ -153,12 +166,10 @@ meas tran open_b when g_in=gon fall=last from=t_b to=close_b
 meas tran t_c when v(ph_ref)=half fall=1
 meas tran close_c when g_cm=gon rise=1 from=t_c
 meas tran open_c when g_ref=gon fall=last from=t_c to=close_c
-meas tran t_d when v(ph_in)=half rise=2
-meas tran t_e when v(ph_ref)=half rise=2
 if t_a < 0 or open_a < t_a or close_a < t_a or t_b < 0 or open_b < t_b or close_b < t_b
   let failed = 1
 end
-if t_c < 0 or open_c < t_c or close_c < t_c or t_d < 0 or t_e < 0
+if t_c < 0 or open_c < t_c or close_c < t_c
   let failed = 1
 end
 if failed
@@ -202,10 +213,18 @@ if start_a < open_a or start_a > close_a or start_b < open_b or start_b > close_
   echo "error: the float was not measured"
   quit 1
 end
+let u_a0 = -1
+let u_a1 = -1
+let u_b0 = -1
+let u_b1 = -1
 meas tran u_a0 find v(u) at=195n
 meas tran u_a1 find v(u) at=start_a
 meas tran u_b0 find v(u) at=695n
 meas tran u_b1 find v(u) at=start_b
+if u_a0 < 0 or u_a1 < 0 or u_b0 < 0 or u_b1 < 0
+  echo "error: U was not read"
+  quit 1
+end
 let du_in = (u_a1 - u_a0)*1000
 let du_ref = (u_b1 - u_b0)*1000
 echo "float_step_cm_in_mv = $&du_in"
@@ -213,13 +232,21 @@ echo "float_step_in_ref_mv = $&du_ref"
 
 * interlock: S_IN asked for while S_CM is closed, then S_IN and S_REF asked for together
 let closed = (g_in gt gon) + (g_ref gt gon) + (g_cm gt gon)
-meas tran blocked max g_in from=t_d to={t_d + 150n}
+let blocked = -1
+let closed_most = -1
+let g_in_end = -1
+let g_ref_end = -1
+meas tran blocked max g_in from=1601n to=1750n
 meas tran closed_most max closed from=1300n to=2600n
+meas tran g_in_end find g_in at=2590n
+meas tran g_ref_end find g_ref at=2590n
+if blocked < 0 or closed_most < 0 or g_in_end < 0 or g_ref_end < 0
+  echo "error: the interlock was not read"
+  quit 1
+end
 let blocked_us = blocked*1e6
 echo "blocked_max_us = $&blocked_us"
 echo "closed_most = $&closed_most"
-meas tran g_in_end find g_in at=2590n
-meas tran g_ref_end find g_ref at=2590n
 let winners = (g_in_end gt gon) + (g_ref_end gt gon)
 echo "winners = $&winners"
 echo "ron_in_kohm = $ron_in"

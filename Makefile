@@ -7,7 +7,7 @@ CELLS := opamp azsw inmux preamp latch lvlup lvldn bias delay dvdd_sense
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CTRL_VVP := build/ctrl/umbic_ctrl.vvp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := opamp azsw preamp
+LAYOUTS := opamp azsw preamp latch
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MERGED := $(LAYOUTS:%=build/merged/%.spice)
 
@@ -82,8 +82,8 @@ build/merged/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml script
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@ || { rm -f $@; exit 1; }
 
 # Magic leaves nSD off rhigh, so the cells that hold one get it from layout/rhigh_nsd.py
-RHIGH_LAYOUTS := preamp
-build/gds/preamp.gds: layout/rhigh_nsd.py
+RHIGH_LAYOUTS := preamp latch
+build/gds/preamp.gds build/gds/latch.gds: layout/rhigh_nsd.py
 
 # layout plots for the documentation (KLayout, not run in CI)
 plots-layout: layout
@@ -257,7 +257,7 @@ test-rules:
 # the same script on the drawn blocks; a block not yet drawn fails
 rules:
 	@python="$(KLAYOUT_PYTHON)"; test -n "$$python" || { echo "no Python with klayout: tried $(PYTHON_EXE) /opt/eda/bin/python"; exit 1; }; \
-	$$python scripts/rules.py build/gds/opamp.gds build/gds/azsw.gds build/gds/preamp.gds
+	$$python scripts/rules.py build/gds/opamp.gds build/gds/azsw.gds build/gds/preamp.gds build/gds/latch.gds
 
 # The offset bench's known answer runs beside the sign-off; its report is printed first, so that
 # the converter's verdict stays the last line.

@@ -23,11 +23,14 @@ T {one bias unit, 10 uA} 460 190 0 0 0.2 0.2 {}
 T {M7 to M10 precharge both sides to AVDD while clk is low, so no
 decision is remembered into the next strobe. They are weak and long
 because they still conduct while the tail turns on, where their
-mismatch adds straight to the latch offset} 1800 -780 0 0 0.2 0.2 {}
-T {M3 to M6 cross-coupled pair, short for speed;
-the input pair ahead of them divides their offset} 1800 -440 0 0 0.2 0.2 {}
-T {input pair, 48 um2 each: about 3.4 mV sigma of offset,
-divided by the pre-latch stage and the preamp} 1640 40 0 0 0.2 0.2 {}
+mismatch adds straight to the latch offset.
+2u/2u has the strength of 1u/1u and half its mismatch} 1800 -780 0 0 0.2 0.2 {}
+T {M3 to M6 cross-coupled pair, 8u/0.9u and 8u/0.8u:
+the W/L of 4u/0.45u and 4u/0.4u at four times the area,
+so half the mismatch; the decision still takes a few ns} 1800 -440 0 0 0.2 0.2 {}
+T {input pair, 96u/2u: four times the area of 24u/2u for half
+the threshold mismatch, and twice the gm, which also divides
+the offset of M3 to M10 behind it} 1640 40 0 0 0.2 0.2 {}
 T {clocked tail, wide so the pair sees a hard ground} 1360 190 0 0 0.2 0.2 {}
 T {two inverters turn the 5 ns strobe edge into a sub-ns one,
 which keeps the precharge and the tail from fighting for long} 600 830 0 0 0.2 0.2 {}
@@ -325,16 +328,16 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 700 560 0 0 {name=MB1 l=0.4u w=2u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 700 0 0 {name=MB2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 560 0 0 {name=MB3 l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 700 0 0 {name=MB4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -650 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -650 0 1 {name=M5 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -650 0 0 {name=M6 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -650 0 1 {name=M8 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -280 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -400 0 1 {name=M3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -400 0 0 {name=M4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -280 0 1 {name=M10 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=M1 l=2u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1520 0 0 1 {name=M2 l=2u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -650 0 0 {name=M7 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -650 0 1 {name=M5 l=0.8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -650 0 0 {name=M6 l=0.8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -650 0 1 {name=M8 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -280 0 0 {name=M9 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -400 0 1 {name=M3 l=0.9u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -400 0 0 {name=M4 l=0.9u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -280 0 1 {name=M10 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=M1 l=2u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 0 0 1 {name=M2 l=2u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=M0 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -650 0 0 {name=M11 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3100 650 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -12,8 +12,9 @@ rref avdd ibias 10meg
 xbias ibias vbn vb avdd 0 bias
 
 * Coos plates as in the comparator, driven through 20 kOhm from about the preamp's output level.
-* The input is -20 mV from the start, so that the first strobe sets q low, then +1 mV, then -1 mV.
-vdiff diff 0 pwl(0 -20m 2.5u -20m 2.505u 1m 3.9u 1m 3.905u -1m)
+* Once S_oos has opened, the input steps to -20 mV, so that the first strobe sets q low, then to
+* +1 mV and to -1 mV for the two strobes that are timed.
+vdiff diff 0 pwl(0 0 1.8u 0 1.805u -20m 2.5u -20m 2.505u 1m 3.9u 1m 3.905u -1m)
 vcm cm 0 {vdd - 0.4}
 epos drivep cm diff 0 0.5
 eneg driven cm diff 0 -0.5

@@ -16,10 +16,16 @@ set gap 1.2
 set sa_w 12
 set sa_l 2
 
-# Metal3 trunk columns left of the rings, outermost first. The Coos plates (inp, inn) take the
-# outer columns, so that no other net's strap runs beside them, and quiet nets come next.
-set trunk_nets {inp inn vb vbn oos oos_b gn gp gtail tail drainp drainn setn resetn \
-    clk clkb clki set reset q qb}
+# Metal3 trunk columns left of the rings, outermost first. The Coos plates (inp, inn) float on
+# 2 pF while the latch decides, and the StrongARM's nodes integrate its input in a nanosecond, so
+# any difference between the two sides in what loads or couples onto them is an offset. Each net
+# of a pair has an avss shield column on either side, and the two trunks of a pair span the same
+# height. The Coos plates take the outer columns, where no other net's strap crosses them.
+set trunk_nets {shield0 inp shield1 inn shield2 vb vbn oos oos_b shield3 gn shield4 gp shield5 \
+    gtail tail shield6 drainp shield7 drainn shield8 setn shield9 resetn shield10 clk clkb clki \
+    set reset q qb}
+set pairs {inp inn gn gp drainp drainn setn resetn set reset}
+set shields [lsearch -all -inline -glob $trunk_nets shield*]
 set columns {}
 set x_column [expr {$x_left - $strip - 2.5 - 2.0 * ([llength $trunk_nets] - 1)}]
 foreach net $trunk_nets {
@@ -28,14 +34,29 @@ foreach net $trunk_nets {
 }
 set taps {}
 set low -3.0
+set x_shield [expr {[dict get $columns shield0] - 0.5}]
 
 # Place a band of devices left to right above a tie strip at y_strip and strap them. A device is
 # {instance model w l nf stripe_nets gate_nets}. The band's own supply goes onto its strip, "-" is
 # a stripe left open, and a gate named left or right is a dummy tied to that outer stripe. Straps
-# below the band take the order given in below (the first nearest the devices), then the rest.
+# below the band take the order given in below (the first nearest the devices), then the rest;
+# an "=" there is a shield strap on the band's supply, tied to the ring's left side. The two
+# straps of a pair start and end together.
 proc place_band {kind y_strip x_start devices {below {}} {above {}}} {
-    global pitch strip gap columns taps
+    global pitch strip gap columns taps pairs x_left x_shield
     set supply [expr {$kind eq "n" ? "avss" : "avdd"}]
+    set count 0
+    foreach side {below above} {
+        set named {}
+        foreach net [set $side] {
+            if {$net eq "="} {
+                set net "=$count"
+                incr count
+            }
+            lappend named $net
+        }
+        set $side $named
+    }
     foreach device $devices {
         lassign $device - - - - - stripe_nets gate_nets
         foreach net $stripe_nets {
@@ -105,8 +126,26 @@ proc place_band {kind y_strip x_start devices {below {}} {above {}}} {
         }
     }
     foreach side {below above} {
+        foreach {first second} $pairs {
+            if {[dict exists $ends $side $first] && [dict exists $ends $side $second]} {
+                set end [expr {max([dict get $ends $side $first], [dict get $ends $side $second])}]
+                dict set ends $side $first $end
+                dict set ends $side $second $end
+            }
+        }
         dict for {net y} [dict get $levels $side] {
-            draw::strap $y [expr {[dict get $columns $net] - 0.6}] [expr {[dict get $ends $side $net] + 0.5}]
+            if {[string index $net 0] eq "="} {
+                draw::strap $y $x_shield [expr {$right + 0.5}]
+                draw::via via1 [expr {$x_left - $strip / 2.0}] $y
+                continue
+            }
+            set start [dict get $columns $net]
+            set index [lsearch $pairs $net]
+            if {$index >= 0} {
+                set partner [lindex $pairs [expr {$index ^ 1}]]
+                set start [expr {min($start, [dict get $columns $partner])}]
+            }
+            draw::strap $y [expr {$start - 0.6}] [expr {[dict get $ends $side $net] + 0.5}]
             dict lappend taps $net $y
         }
     }
@@ -149,28 +188,32 @@ proc pair_row {pattern tail a_drain a_gate b_drain b_gate} {
     return [list $stripes $gates]
 }
 
-# NMOS bands from the bottom: the pre-latch pair with S_oos and the tail source, the
-# StrongARM pair (M1: gp, drainp; M2: gn, drainn) in the same pattern, then the StrongARM's
-# clocked tail and cross-coupled pair, and the clock and SR-hold gates.
+# NMOS bands from the bottom: S_oos's NMOS halves mirrored, with the pre-latch tail source; the
+# pre-latch pair; the StrongARM pair (M1: gp, drainp; M2: gn, drainn) in the same pattern; the
+# StrongARM's clocked tail in the middle of the cross-coupled pair, with the set and reset
+# buffers mirrored outside it; then the clock buffer and the SR hold. Each pair's straps sit
+# between shield straps, and a band that holds a pair has its mirror, where the pair's order is
+# swapped, so that neither net has the longer stubs.
 set y_strip 0
 set bands {}
-lassign [pair_row ABBA gtail gn inp gp inn] stripes gates
-set band [place_band n $y_strip 0 [list \
-    [list xg0 sg13_hv_nmos 12 2 10 $stripes $gates] \
-    {xs1 sg13_hv_nmos 1 0.45 1 {inp vb} {oos}} \
-    {xs3 sg13_hv_nmos 1 0.45 1 {inn vb} {oos}}] \
-    {gtail gn gp vb inn inp} {inp inn oos}]
+set band [place_band n $y_strip 0 {
+    {xs1 sg13_hv_nmos 1 0.45 1 {inp vb} {oos}}
+    {xs3 sg13_hv_nmos 1 0.45 1 {vb inn} {oos}}
+    {xgt sg13_hv_nmos 4 2 1 {gtail avss} {vbn}}} \
+    {= inp = vb = inn = gtail} {oos vbn}]
 lappend bands [list $y_strip $band]
 
-set y_strip [dict get $band top]
-lassign [pair_row BAAB gtail gn inp gp inn] stripes gates
-set band [place_band n $y_strip 0 [list \
-    [list xg1 sg13_hv_nmos 12 2 10 $stripes $gates] \
-    {xgt sg13_hv_nmos 4 2 1 {gtail avss} {vbn}}] \
-    {gtail gp gn} {inn inp vbn}]
-lappend bands [list $y_strip $band]
+foreach pattern {ABBA BAAB} index {0 1} order {{= gtail = gn = gp =} {= gtail = gp = gn =}} \
+    gate_order {{= inp = inn =} {= inn = inp =}} {
+    set y_strip [dict get $band top]
+    lassign [pair_row $pattern gtail gn inp gp inn] stripes gates
+    set band [place_band n $y_strip 0 [list \
+        [list xg$index sg13_hv_nmos 12 2 10 $stripes $gates]] $order $gate_order]
+    lappend bands [list $y_strip $band]
+}
 
-foreach pattern {ABBA BAAB} index {0 1} order {{tail drainp drainn} {tail drainn drainp}} gate_order {{gp gn} {gn gp}} {
+foreach pattern {ABBA BAAB} index {0 1} order {{= tail = drainp = drainn =} {= tail = drainn = drainp =}} \
+    gate_order {{= gp = gn =} {= gn = gp =}} {
     set y_strip [dict get $band top]
     lassign [pair_row $pattern tail drainp gp drainn gn] stripes gates
     set band [place_band n $y_strip 0 [list \
@@ -178,23 +221,22 @@ foreach pattern {ABBA BAAB} index {0 1} order {{tail drainp drainn} {tail drainn
     lappend bands [list $y_strip $band]
 }
 
-# M3 and M4 side by side between two dummies, mirrored about the band's middle
 set y_strip [dict get $band top]
 set band [place_band n $y_strip 0 {
-    {x0 sg13_hv_nmos 4 0.45 2 {avss tail avss} {clki clki}}
+    {x12 sg13_hv_nmos 1 0.45 1 {avss set} {setn}}
     {xd0 sg13_hv_nmos 8 0.9 1 {avss avss} {left}}
     {x3 sg13_hv_nmos 8 0.9 1 {drainp setn} {resetn}}
+    {x0 sg13_hv_nmos 4 0.45 2 {avss tail avss} {clki clki}}
     {x4 sg13_hv_nmos 8 0.9 1 {resetn drainn} {setn}}
-    {xd1 sg13_hv_nmos 8 0.9 1 {avss avss} {right}}} \
-    {tail drainp drainn setn resetn} {clki resetn setn}]
+    {xd1 sg13_hv_nmos 8 0.9 1 {avss avss} {right}}
+    {x14 sg13_hv_nmos 1 0.45 1 {reset avss} {resetn}}} \
+    {= set reset = setn resetn = drainp drainn = tail =} {= setn = clki = resetn =}]
 lappend bands [list $y_strip $band]
 
 set y_strip [dict get $band top]
 set band [place_band n $y_strip 0 {
     {xb2 sg13_hv_nmos 1 0.45 1 {clkb avss} {clk}}
     {xb4 sg13_hv_nmos 4 0.45 1 {clki avss} {clkb}}
-    {x12 sg13_hv_nmos 1 0.45 1 {set avss} {setn}}
-    {x14 sg13_hv_nmos 1 0.45 1 {reset avss} {resetn}}
     {x17 sg13_hv_nmos 1 0.45 2 {avss q avss} {reset qb}}
     {x21 sg13_hv_nmos 1 0.45 2 {avss qb avss} {set q}}}]
 lappend bands [list $y_strip $band]
@@ -214,32 +256,52 @@ foreach entry $bands {
     draw::tie p [expr {$x_left - $strip}] $y $nmos_right [expr {$y + $strip}]
 }
 
-# PMOS bands in one well: StrongARM precharge and cross-coupled pair, mirrored about the
-# middle; then S_oos's PMOS halves, the clock buffer, the set and reset buffers and the NOR
-# stacks (M15 M16 and M19 M20 as two-finger rows on their shared stack node)
+# Metal2 over every strip between two bands, out under the trunks, so that the top strap of one
+# band never couples onto the lowest strap of the next. Without it the drainn strap of the
+# StrongARM pair put 1.1 fF onto inp and 0.1 fF onto inn.
+proc shield_strip {y x1 x2 x_ring} {
+    global strip
+    draw::rect m2 $x1 $y $x2 [expr {$y + $strip}]
+    for {set x [expr {$x_ring + 0.5}]} {$x < $x2 - 0.5} {set x [expr {$x + 3.0}]} {
+        draw::via via1 $x [expr {$y + $strip / 2.0}]
+    }
+}
+foreach entry [lrange $bands 1 end] {
+    shield_strip [lindex $entry 0] $x_shield $nmos_right [expr {$x_left - $strip}]
+}
+shield_strip [expr {$nmos_top - $strip}] $x_shield $nmos_right [expr {$x_left - $strip}]
+
+# PMOS bands in one well: S_oos's PMOS halves, mirrored as the NMOS ones; the StrongARM's
+# precharge and cross-coupled pair with the set and reset buffers, mirrored about the middle; then
+# the clock buffer and the NOR stacks (M15 M16 and M19 M20 as two-finger rows on their shared
+# stack node)
 set pmos_y [expr {$nmos_top + 3.0}]
 set pbands {}
 set band [place_band p $pmos_y 0 {
+    {xs2 sg13_hv_pmos 2 0.4 1 {inp vb} {oos_b}}
+    {xs4 sg13_hv_pmos 2 0.4 1 {vb inn} {oos_b}}} \
+    {= inn = vb = inp =} {oos_b}]
+lappend pbands [list $pmos_y $band]
+
+set y_strip [dict get $band top]
+set band [place_band p $y_strip 0 {
+    {x11 sg13_hv_pmos 2 0.4 1 {set avdd} {setn}}
     {x9 sg13_hv_pmos 2 2 1 {drainp avdd} {clki}}
     {x7 sg13_hv_pmos 2 2 1 {setn avdd} {clki}}
     {x5 sg13_hv_pmos 8 0.8 1 {setn avdd} {resetn}}
     {x6 sg13_hv_pmos 8 0.8 1 {avdd resetn} {setn}}
     {x8 sg13_hv_pmos 2 2 1 {avdd resetn} {clki}}
-    {x10 sg13_hv_pmos 2 2 1 {avdd drainn} {clki}}} \
-    {drainp setn resetn drainn} {clki resetn setn}]
-lappend pbands [list $pmos_y $band]
+    {x10 sg13_hv_pmos 2 2 1 {avdd drainn} {clki}}
+    {x13 sg13_hv_pmos 2 0.4 1 {avdd reset} {resetn}}} \
+    {= reset set = resetn setn = drainn drainp =} {= resetn = clki = setn =}]
+lappend pbands [list $y_strip $band]
 
 set y_strip [dict get $band top]
 set band [place_band p $y_strip 0 {
-    {xs2 sg13_hv_pmos 2 0.4 1 {inp vb} {oos_b}}
-    {xs4 sg13_hv_pmos 2 0.4 1 {inn vb} {oos_b}}
     {xb1 sg13_hv_pmos 2 0.4 1 {clkb avdd} {clk}}
     {xb3 sg13_hv_pmos 8 0.4 1 {clki avdd} {clkb}}
-    {x11 sg13_hv_pmos 2 0.4 1 {set avdd} {setn}}
-    {x13 sg13_hv_pmos 2 0.4 1 {reset avdd} {resetn}}
     {x15 sg13_hv_pmos 4 0.4 2 {avdd - q} {qb reset}}
-    {x19 sg13_hv_pmos 4 0.4 2 {avdd - qb} {q set}}} \
-    {clkb clki set reset q qb vb inn inp}]
+    {x19 sg13_hv_pmos 4 0.4 2 {avdd - qb} {q set}}}]
 lappend pbands [list $y_strip $band]
 set pmos_top [expr {[dict get $band top] + $strip}]
 
@@ -276,6 +338,9 @@ draw::tie n [expr {$pmos_right - $strip}] $pmos_y $pmos_right $pmos_top
 foreach entry $pbands {
     set y [lindex $entry 0]
     draw::tie n [expr {$x_left - $strip}] $y $pmos_right [expr {$y + $strip}]
+    if {$y > $pmos_y} {
+        shield_strip $y $x_shield $pmos_right [expr {$x_left - $strip}]
+    }
 }
 draw::rect nwell [expr {$x_left - $strip - 0.7}] [expr {$pmos_y - 0.7}] [expr {$pmos_right + 0.7}] [expr {$pmos_top + 0.7}]
 
@@ -298,9 +363,15 @@ foreach name {xr1 xr2} net {gn gp} {
     draw::stack 3 4 $x_trunk $y_wire 0.3
 }
 
-# trunks; the ports run down to the bottom edge
+# Trunks; the ports run down to the bottom edge. The two trunks of a pair span the same height,
+# and the shields stand on the bottom substrate strip, carried out under them, and end above all.
 set ports {inp inn clk oos oos_b vb vbn q}
+set spans {}
+set shield_top 0
 foreach net $trunk_nets {
+    if {$net in $shields} {
+        continue
+    }
     set ys [lsort -real [dict get $taps $net]]
     set y1 [expr {[lindex $ys 0] - 0.6}]
     if {$net in $ports} {
@@ -308,8 +379,26 @@ foreach net $trunk_nets {
     } elseif {[dict exists $wire_y $net]} {
         set y1 [expr {[dict get $wire_y $net] - 0.5}]
     }
-    draw::trunk [dict get $columns $net] $y1 [expr {[lindex $ys end] + 0.6}] $ys
+    dict set spans $net [list $y1 [expr {[lindex $ys end] + 0.6}]]
+    set shield_top [expr {max($shield_top, [lindex $ys end] + 0.6)}]
 }
+foreach {first second} $pairs {
+    lassign [dict get $spans $first] a1 a2
+    lassign [dict get $spans $second] b1 b2
+    dict set spans $first [list [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]]
+    dict set spans $second [dict get $spans $first]
+}
+foreach net $trunk_nets {
+    set x [dict get $columns $net]
+    if {$net in $shields} {
+        draw::rect m3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $shield_top
+        draw::stack 1 3 $x [expr {$strip / 2.0}] 0.3
+        continue
+    }
+    lassign [dict get $spans $net] y1 y2
+    draw::trunk $x $y1 $y2 [dict get $taps $net]
+}
+draw::tie p [expr {[dict get $columns shield0] - 1.0}] 0 [expr {$x_left - $strip}] $strip
 
 # ports, in the schematic's order
 set index 1

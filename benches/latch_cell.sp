@@ -38,7 +38,7 @@ cload qd 0 20f
 .option method=gear reltol=1e-4
 
 .control
-save v(clk) v(qd) v(avdd) v(dvdd) v(latp) v(latn)
+save v(clk) v(qd) v(avdd) v(dvdd) v(latp) v(latn) i(vavdd)
 tran 1n 5.2u 0 2n
 
 let vhalf = v(avdd)[0]/2
@@ -61,6 +61,7 @@ let cm_high = -1
 let cm_low = -1
 let diff_high = -10
 let diff_low = 10
+let supply = 1
 meas tran q_set find v(qd) at=2.95u
 meas tran q_rise find v(qd) at=3.45u
 meas tran q_fall find v(qd) at=4.85u
@@ -72,12 +73,14 @@ meas tran cm_high max vplates from=3u to=3.5u
 meas tran cm_low min vplates from=3u to=3.5u
 meas tran diff_high max vlat from=3u to=3.5u
 meas tran diff_low min vlat from=3u to=3.5u
+* AVDD current over one strobe period, bias cell included
+meas tran supply avg i(vavdd) from=2.9u to=3.9u
 meas tran tclk_rise when v(clk)=$&vhalf rise=1 td=2.9u
 meas tran tq_rise when v(qd)=$&dhalf rise=1 td=2.9u
 meas tran tclk_fall when v(clk)=$&vhalf rise=1 td=4.3u
 meas tran tq_fall when v(qd)=$&dhalf fall=1 td=4.3u
 
-if q_set < 0 or q_rise < 0 or q_fall < 0 or vin_rise < 0 or vin_fall > 0 or cm_before < 0 or cm_high < 0 or cm_low < 0 or diff_high < -5 or diff_low > 5
+if q_set < 0 or q_rise < 0 or q_fall < 0 or vin_rise < 0 or vin_fall > 0 or cm_before < 0 or cm_high < 0 or cm_low < 0 or diff_high < -5 or diff_low > 5 or supply > 0
   echo "latch_cell: a level measure failed"
   quit 1
 end
@@ -97,6 +100,8 @@ let vin_rise_mv = vin_rise*1e3
 let vin_fall_mv = vin_fall*1e3
 let kick_cm = max(cm_high - cm_before, cm_before - cm_low)*1e3
 let kick_diff = max(diff_high - vin_rise, vin_rise - diff_low)*1e3
+let supply_ua = -supply*1e6
+echo "supply_ua = $&supply_ua"
 echo "kick_cm_mv = $&kick_cm"
 echo "kick_diff_mv = $&kick_diff"
 echo "vin_rise_mv = $&vin_rise_mv"

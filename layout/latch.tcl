@@ -20,8 +20,9 @@ set sa_l 2
 # 2 pF while the latch decides, and the StrongARM's nodes integrate its input in a nanosecond, so
 # any difference between the two sides in what loads or couples onto them is an offset. Each net
 # of a pair has an avss shield column on either side, and the two trunks of a pair span the same
-# height. The Coos plates take the outer columns, where no other net's strap crosses them.
-set trunk_nets {shield0 inp shield1 inn shield2 vb vbn oos oos_b shield3 gn shield4 gp shield5 \
+# height. The Coos plates take the outer columns, where no other net's strap crosses them. The
+# bias vbn, which the preamp and the op-amp share, is kept off S_oos's gate lines by a shield.
+set trunk_nets {shield0 inp shield1 inn shield2 vbn vb shield11 oos oos_b shield3 gn shield4 gp shield5 \
     gtail tail shield6 drainp shield7 drainn shield8 setn shield9 resetn shield10 clk clkb clki \
     set reset q qb}
 set pairs {inp inn gn gp drainp drainn setn resetn set reset}
@@ -200,7 +201,7 @@ set band [place_band n $y_strip 0 {
     {xs1 sg13_hv_nmos 1 0.45 1 {inp vb} {oos}}
     {xs3 sg13_hv_nmos 1 0.45 1 {vb inn} {oos}}
     {xgt sg13_hv_nmos 4 2 1 {gtail avss} {vbn}}} \
-    {= inp = vb = inn = gtail} {oos vbn}]
+    {= inp = vb = inn = gtail} {oos = vbn}]
 lappend bands [list $y_strip $band]
 
 foreach pattern {ABBA BAAB} index {0 1} order {{= gtail = gn = gp =} {= gtail = gp = gn =}} \

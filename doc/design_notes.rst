@@ -104,6 +104,23 @@ The latch's offset reached the trip point
    1.0 mV at the plates (16 seeds, a 0.1 mV grid), and the stage keeps the latch's kick off the
    plates.
 
+The latch's offset still filled the trip budget at ss_hot_bcs
+   At ss_hot_bcs the preamp's gain is lowest (21) and so is the pre-latch stage's (5.7 against
+   10.1 at tt), and the trip level over seeds 1 to 10 had an sd of 0.077 mV (trip bench,
+   schematic latch), so 3 sigma reached 0.23 mV against the 0.2 mV row. A latch-alone deck at
+   ss_hot_bcs (10 seeds, a 0.1 mV grid, mismatch on one group of devices at a time) put an sd of
+   about 1.4 mV at the Coos plates from the StrongARM pair M1 M2, 1.0 mV from the pre-latch pair
+   and 1.6 mV from M3 to M10. Quadrupling the pair's width (96u/2u) cut its own share by only
+   about 15 % seed by seed, and 48u/4u by about 35 %, so the pair's length mismatch counts as much
+   as its threshold's. We kept 96u/2u, because it also doubles the pair's gm, which divides the
+   share of M3 to M10, and gave M3 to M10 four times their area at the same W/L (M3 M4 8u/0.9u,
+   M5 M6 8u/0.8u, M7 to M10 2u/2u). On the same seeds the latch alone went from an sd of 1.31 to
+   0.81 mV, and the trip level from 0.077 to 0.052 mV (schematic latch). The latch alone then
+   decides 1 mV at its plates in 2.1 ns at tt and 3.2 ns at ss_hot_bcs (1.6 and 2.5 ns before),
+   draws 29.7 against 26.1 uA from AVDD over a 1 us strobe period at tt with the bias cell, and
+   kicks its plates by 175 mV common mode (183 mV before). The pre-latch pair is now the largest
+   share. It was left as it is, because its gate capacitance loads the 2 pF Coos plates.
+
 Noise bench
 -----------
 
@@ -120,6 +137,12 @@ The trip point read 16 mV off
    source, at the strobe edge. The latch kicks that node at the edge, so the first tt run
    printed a trip level of -15.9 mV. The bench now reads the source voltage at the same instant,
    and the same run gave 0.018 mV.
+
+The latch bench stored its first step on Coos
+   The first latch_cell deck stepped its input to -20 mV before S_oos opened, so Coos stored
+   the step, and the latch saw +21 and +19 mV where +1 and -1 mV were meant. The input now steps
+   only once S_oos is open, and the deck prints the input that it measured at the plates
+   (0.74 mV at tt, extracted, after the loading of the latch's input capacitance).
 
 Offset bench
 ------------
@@ -296,6 +319,47 @@ Magic's extraction leaves the rhigh loads' own capacitance floating
    preamp's output pole therefore misses about a tenth of its load in the extracted runs. This
    is how Magic extracts the resistor, not a fault of the layout, and no row moves by it beyond
    the preamp lag that the xfer row already holds.
+
+The comparator latch is drawn by layout/latch.tcl in bands of devices, each band above a
+substrate or well tie strip, with Metal2 straps below and above the devices and a Metal3 trunk
+for each net left of the rings. The pre-latch pair and the StrongARM pair are two rows each of
+eight 12 um fingers with a dummy at each end, read ABBA and BAAB, so each pair has one centroid.
+M3 and M4 sit side by side between two dummies with the clocked tail M0 between them, and every
+band that holds a pair of nets is mirrored about its middle. The loads RG1 and RG2 are straight
+60 um rhigh strips between two dummies in a substrate ring of their own. The cell passes DRC,
+LVS and extraction in signoff/latch.toml, where the latch alone decides 1 mV at its plates in
+2.6 to 5.1 ns over the five corners (extracted).
+
+The first drawn latch decided against 14 mV at its input
+   The first layout passed DRC and LVS, but its extraction made the same decision at every
+   strobe, even with -14 mV at the Coos plates (latch bench, tt). The two sides of each pair saw
+   different neighbours: drainp and drainn differed by 10 fF to the rails, setn and resetn by
+   3 to 4 fF to each clock line, and S_oos's gate strap ran beside inn alone, so the opening of
+   S_oos stepped the plates apart by 5.3 mV. The StrongARM integrates its input onto those nodes
+   within a nanosecond, so the differences acted as an offset of over 100 mV at its own input.
+   Each pair's trunks now stand between avss shield columns and its straps between shield straps,
+   the two straps of a pair start and end together, the two trunks span the same height, and
+   each band that holds a pair has a mirror band with the pair's order swapped, so that neither
+   net has the longer stubs. The extraction now gives inp and inn 125.9 fF of wiring each, gn and
+   gp 126.1 and 125.8 fF, drainp and drainn 72.6 and 72.4 fF, and setn and resetn 61.7 fF each,
+   and the extracted latch alone reads 0.02 mV of offset at tt (a 40 uV grid).
+
+The latch's S_oos lines kicked the shared bias
+   With the first symmetric layout the trip level read 0.129 mV at tt, against -0.009 mV with
+   the latch's schematic, because S_oos's gate strap ran beside vbn (5.7 fF). S_oos's opening
+   kicked vbn, which the op-amp and the preamp share, and VINT0 moved with it. A shield column
+   and a shield strap now keep vbn off S_oos's gate lines (0.03 fF), and the trip level reads
+   -0.023 mV at tt and -0.003 mV at ss_hot_bcs with the latch extracted.
+
+The substrate ring ran through a device
+   The band procedure took a band's right edge from a loop variable that its own stub loop
+   reused, so the ring's right side was drawn through the S_oos switches, which DRC reported
+   (Act.c, Cnt.j and more). The edge is now taken before the stubs are drawn.
+
+The loads' terminals had two Via1 cuts
+   The rhigh generator already puts Via1 and Metal2 on its contacts, so a stack from Metal1 at
+   the terminals added a second Via1 too close to the first (V1.b). The stacks start at Metal2,
+   as in the preamp.
 
 Wired sheets and range flags
 ----------------------------

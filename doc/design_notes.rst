@@ -138,6 +138,15 @@ The trip point read 16 mV off
    printed a trip level of -15.9 mV. The bench now reads the source voltage at the same instant,
    and the same run gave 0.018 mV.
 
+The decision bench timed the latch alone
+   The comp bench's 1 mV step came 0.9 us before an ideal 5 ns strobe on the latch, so the
+   level shifter and the delay cell were bypassed and the preamp had settled for ten time
+   constants. The controller's strobe at DVDD now goes through lvlup and the delay cell as in the
+   converter, and the 1 mV step comes at the clock edge that starts a DE clock, with VINT
+   climbing at the DE rate (0.683 mV/us). The row keeps tdec_ns from the latch's strobe, and the
+   bench also prints tstep_ns from the step. With the latch extracted, tt gives 2.78 and
+   844.9 ns, and ss_hot 4.17 and 842.2 ns.
+
 The latch bench stored its first step on Coos
    The first latch_cell deck stepped its input to -20 mV before S_oos opened, so Coos stored
    the step, and the latch saw +21 and +19 mV where +1 and -1 mV were meant. The input now steps

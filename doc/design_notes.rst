@@ -350,8 +350,9 @@ The first drawn latch decided against 14 mV at its input
    the two straps of a pair start and end together, the two trunks span the same height, and
    each band that holds a pair has a mirror band with the pair's order swapped, so that neither
    net has the longer stubs. The extraction now gives inp and inn 125.9 fF of wiring each, gn and
-   gp 126.1 and 125.8 fF, drainp and drainn 72.6 and 72.4 fF, and setn and resetn 61.7 fF each,
-   and the extracted latch alone reads 0.02 mV of offset at tt (a 40 uV grid).
+   gp 126.1 and 125.8 fF, drainp and drainn 72.6 and 72.4 fF, and setn and resetn 61.7 fF each.
+   Driven through Coos on a 40 uV grid, the extracted latch alone trips at -0.02 mV at tt, as
+   its schematic does, and at -0.06 mV against -0.02 mV at ss_hot_bcs.
 
 The latch's S_oos lines kicked the shared bias
    With the first symmetric layout the trip level read 0.129 mV at tt, against -0.009 mV with

@@ -22,8 +22,8 @@ set sa_l 2
 # of a pair has an avss shield column on either side, and the two trunks of a pair span the same
 # height. The Coos plates take the outer columns, where no other net's strap crosses them. The
 # bias vbn, which the preamp and the op-amp share, is kept off S_oos's gate lines by a shield.
-set trunk_nets {shield0 inp shield1 inn shield2 vbn vb shield11 oos oos_b shield3 gn shield4 gp shield5 \
-    gtail tail shield6 drainp shield7 drainn shield8 setn shield9 resetn shield10 clk clkb clki \
+set trunk_nets {shield0 inp shield1 inn shield2 vbn vb shield3 oos oos_b shield4 gn shield5 gp shield6 \
+    gtail tail shield7 drainp shield8 drainn shield9 setn shield10 resetn shield11 clk clkb clki \
     set reset q qb}
 set pairs {inp inn gn gp drainp drainn setn resetn set reset}
 set shields [lsearch -all -inline -glob $trunk_nets shield*]
@@ -150,8 +150,7 @@ proc place_band {kind y_strip x_start devices {below {}} {above {}}} {
             dict lappend taps $net $y
         }
     }
-    return [dict create top [expr {$pad_top + [llength $above] * $pitch + 1.0}] \
-        right $right levels $levels]
+    return [dict create top [expr {$pad_top + [llength $above] * $pitch + 1.0}] right $right]
 }
 
 # Place an rhigh with its EXTBlock hint and return its box and terminal
@@ -168,10 +167,8 @@ proc place_resistor {inst x y w l} {
     return [dict create bbox $bbox top [draw::label_at $inst R1] bottom [draw::label_at $inst R2]]
 }
 
-# Pre-latch pair MG1 (A: inp, gn) and MG2 (B: inn, gp), 12 um fingers, common centroid over two
-# rows with a dummy at each end. The second row mirrors the strap order of the first, so that
-# each side sees the same wiring. S_oos's NMOS halves sit beside the first row, the tail source
-# beside the second.
+# Stripe and gate nets of one row of a pair, two fingers a letter with a shared drain and a dummy
+# at each end. The rows read ABBA and BAAB, so that the pair has one centroid.
 proc pair_row {pattern tail a_drain a_gate b_drain b_gate} {
     set stripes [list $tail $tail]
     set gates [list left]

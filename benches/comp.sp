@@ -2,12 +2,14 @@ UMBIC comparator decision time and trip point after auto-zero
 
 .include $ROOT/spice/comparator.spice
 
-* supplies and bias
+* supplies and bias, and the DVDD sense that enables the level shifter
 VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {dvdd}
 IREF avdd ibias 10u
 RREF avdd ibias 10meg
 XBIAS ibias vbn vbo vb avdd 0 bias
+XSENSE dvdd off vbn avdd 0 dvdd_sense
+CWOFF off 0 15f
 
 * VCM and the integrator stand-in, each through 1 kOhm. Relative to VCM, VINT sits at +8 mV
 * (op-amp offset) through AZ and overloads 1 V low. Then, as in DE, it moves up at the DE slope
@@ -23,7 +25,6 @@ RINT intsrc inp 1k
 * The controller's strobe at DVDD with the bridges' 1 ns edges, high in the low half of each
 * clock, through its level shifter and the delay cell to the latch, as in the converter
 VSTB strobe 0 PULSE(0 {dvdd} 0.5u 1n 1n 499n 1u)
-VOFF off 0 0
 XUP strobe strobe_h strobe_hb off dvdd avdd 0 lvlup
 XDLY strobe_h clk vbn avdd 0 delay
 CWSTB clk 0 15f

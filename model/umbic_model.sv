@@ -22,6 +22,7 @@ module umbic_model #(
     parameter real TRIP_V = -8.8e-6,
     parameter real PREAMP_TAU_S = 0.203e-6,
     parameter real STROBE_DELAY_S = 0.341e-6,
+    parameter real MUX_DELAY_S = 45.0e-9,
 
     // references and sources
     parameter real VCM_V = 1.65,
@@ -231,12 +232,19 @@ module umbic_model #(
     active = TERMS;
   endtask
 
-  // mux: U follows the closed switch and holds its level while every switch is open
-  always @(s_in, s_ref, s_cm, vin) begin
+  // mux: U follows the closed switch and holds its level while every switch is open. The drivers
+  // close a switch MUX_DELAY_S after its phase, so INT and DE start that late; the old switch
+  // opens at once, but U holds its level until then, so both are taken MUX_DELAY_S late.
+  logic in_closed = 1'b0, ref_closed = 1'b0, cm_closed = 1'b0;
+  always @(s_in) in_closed <= #(MUX_DELAY_S * 1.0e9) s_in;
+  always @(s_ref) ref_closed <= #(MUX_DELAY_S * 1.0e9) s_ref;
+  always @(s_cm) cm_closed <= #(MUX_DELAY_S * 1.0e9) s_cm;
+
+  always @(in_closed, ref_closed, cm_closed, vin) begin
     advance();
-    if (s_in === 1'b1) move_u(vin, RINT_OHM + RMUX_IN_OHM + RSRC_VIN_OHM);
-    else if (s_ref === 1'b1) move_u(-VREF_V, RINT_OHM + RMUX_REF_OHM + RSRC_REF_OHM);
-    else if (s_cm === 1'b1) move_u(0.0, RINT_OHM + RMUX_CM_OHM + RSRC_CM_OHM);
+    if (in_closed === 1'b1) move_u(vin, RINT_OHM + RMUX_IN_OHM + RSRC_VIN_OHM);
+    else if (ref_closed === 1'b1) move_u(-VREF_V, RINT_OHM + RMUX_REF_OHM + RSRC_REF_OHM);
+    else if (cm_closed === 1'b1) move_u(0.0, RINT_OHM + RMUX_CM_OHM + RSRC_CM_OHM);
   end
 
   // auto-zero switches

@@ -179,6 +179,7 @@ foreach {name source} {
     preamp_lag benches/model_preamp_lag.sp
     strobe benches/model_strobe.sp
     offset benches/model_offset.sp
+    mux benches/model_mux.sp
 } {
     submit_deck [write_deck $name $source {}]
     lappend blocks $name
@@ -195,7 +196,8 @@ if {[catch {
         [derive_offset [figures_of [file join $work offset]]] \
         [derive_trip [figures_of [file join $work trip]]] \
         [derive_preamp_lag [read_table [file join $work preamp_lag model_preamp_lag.txt]]] \
-        [derive_strobe [figures_of [file join $work strobe]]]]
+        [derive_strobe [figures_of [file join $work strobe]]] \
+        [derive_mux [figures_of [file join $work mux]]]]
     figures_of [file join $work floor]
     figures_of [file join $work preamp_lag]
 } message]} {

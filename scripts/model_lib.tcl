@@ -188,6 +188,16 @@ proc derive_strobe {figures} {
     return [dict create STROBE_DELAY_S [require_positive STROBE_DELAY_S [tcl::mathfunc::max {*}$delays]]]
 }
 
+# The delay with which DE starts after its clock edge, while the new switch closes. INT starts
+# the same way behind its own edge, so the window keeps its length.
+proc derive_mux {figures} {
+    set delay [figure $figures mux_de_delay_s]
+    if {$delay < 0 || $delay > 0.5e-6} {
+        error "mux close delay $delay s lies outside half a clock"
+    }
+    return [dict create MUX_DELAY_S $delay]
+}
+
 # the largest |model code - transistor code| over pairs of codes
 proc worst_disagreement {pairs} {
     if {[llength $pairs] == 0} {

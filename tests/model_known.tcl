@@ -130,6 +130,11 @@ check "strobe, latest first" {dict get [derive_strobe [log strobe_first.log]] ST
 check "strobe, latest last" {dict get [derive_strobe [log strobe_last.log]] STROBE_DELAY_S} 3.47e-7
 check_error "strobe, none printed" {derive_strobe [log strobe_none.log]}
 
+# the mux's close delay at the start of DE, not of INT
+check "mux, DE delay" {dict get [derive_mux [log mux.log]] MUX_DELAY_S} 6.5e-8
+check_error "mux, DE delay missing" {derive_mux [log mux_missing.log]}
+check_error "mux, negative delay" {derive_mux [log mux_negative.log]}
+
 # agreement, the worst pair in either place and sign
 check "agreement, worst first" {worst_disagreement {{16 19} {31 31} {47 46}}} 3
 check "agreement, worst last" {worst_disagreement {{16 16} {31 30} {44 47}}} 3

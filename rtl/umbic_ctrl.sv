@@ -1,16 +1,15 @@
 `timescale 1ns / 1ps
 
-// umbic_ctrl sequences dual-slope conversions back to back: 64 clocks of auto-zero (AZ), N1 clocks of
+// umbic_ctrl sequences dual-slope conversions back to back: 32 clocks of auto-zero (AZ), N1 clocks of
 // integration (INT, N1 = 1024 if LEN reads 1 at the first rising edge of AZ, else 64), de-integration
 // (DE) until COMP reads 1 or N1 clocks have passed, and one DONE clock that registers CODE, OVR and UNR
-// and pulses EOC. Every mux switch closes at a rising edge, S_CM and S_IN open at the falling edge of the
-// last clock of their phase and S_REF at the rising edge that ends DE, so U floats for half a clock before
-// S_IN and S_REF close and for the whole DONE clock before S_CM does. U holds its level while it floats,
-// so the input is integrated from S_IN closing to S_REF closing (or to DONE), exactly N1 clocks, while
-// S_IN itself is closed for N1 - 1/2. STROBE is high in the low half of the last INT clock and of every
-// DE clock, COMP is sampled at the rising edge that ends it, CODE is the index of the DE clock whose
-// strobe first read 1. RST_N low opens every mux switch, closes the AZ switches and clears the count
-// and the output register.
+// and pulses EOC. Every switch changes at a rising edge, and at each mux hand-over (S_CM to S_IN, S_IN
+// to S_REF) the old switch opens at the edge where the new one closes, while the input mux delays every
+// close by a few tens of ns, so U floats only that long (and for the DONE clock before S_CM closes).
+// Both ends of INT are delayed alike, so VIN is integrated for exactly N1 clocks. STROBE is high in the
+// low half of the last INT clock and of every DE clock, CODE is the index of the DE clock whose strobe
+// first read 1, and RST_N low opens the mux, closes the AZ switches and clears the count and the output
+// register.
 
 module umbic_ctrl (
     input  logic       clk,
@@ -37,18 +36,16 @@ module umbic_ctrl (
     DONE = 2'd3
   } phase_t;
 
-  localparam logic [9:0] AZ_LAST = 10'd63;
-  localparam logic [9:0] AZN_OPEN = 10'd61;
-  localparam logic [9:0] AZX_OPEN = 10'd62;
-  localparam logic [9:0] OOS_OPEN = 10'd63;
+  localparam logic [9:0] AZ_LAST = 10'd31;
+  localparam logic [9:0] AZN_OPEN = 10'd29;
+  localparam logic [9:0] AZX_OPEN = 10'd30;
+  localparam logic [9:0] OOS_OPEN = 10'd31;
 
   phase_t phase, phase_next;
   logic [9:0] count, count_next;
   logic       long_mode;
   logic       window_last;
   logic       strobe_window;
-  logic       cm_closed, in_closed;
-  logic       cm_release, in_release;
   logic       strobe_fall, strobe_rise;
 
   assign window_last = (count == (long_mode ? 10'd1023 : 10'd63));
@@ -91,8 +88,8 @@ module umbic_ctrl (
       phase     <= AZ;
       count     <= '0;
       long_mode <= 1'b0;
-      cm_closed <= 1'b0;
-      in_closed <= 1'b0;
+      s_cm      <= 1'b0;
+      s_in      <= 1'b0;
       s_ref     <= 1'b0;
       azn       <= 1'b1;
       azx       <= 1'b1;
@@ -107,8 +104,8 @@ module umbic_ctrl (
 
       if (phase == AZ && count == '0) long_mode <= len;
 
-      cm_closed <= (phase_next == AZ);
-      in_closed <= (phase_next == INT);
+      s_cm      <= (phase_next == AZ);
+      s_in      <= (phase_next == INT);
       s_ref     <= (phase_next == DE);
       azn       <= (phase_next == AZ) && (count_next < AZN_OPEN);
       azx       <= (phase_next == AZ) && (count_next < AZX_OPEN);
@@ -127,21 +124,9 @@ module umbic_ctrl (
   assign strobe_window = (phase == INT && window_last) || (phase == DE);
 
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      cm_release  <= 1'b0;
-      in_release  <= 1'b0;
-      strobe_fall <= 1'b0;
-    end else begin
-      cm_release  <= (phase == AZ && count == AZ_LAST);
-      in_release  <= (phase == INT && window_last);
-      strobe_fall <= strobe_rise ^ strobe_window;
-    end
+    if (!rst_n) strobe_fall <= 1'b0;
+    else strobe_fall <= strobe_rise ^ strobe_window;
   end
-
-  // The closed flags change on rising edges and the release flags on falling edges, so these gates
-  // open the switches half a clock early without a glitch.
-  assign s_cm = cm_closed && !cm_release;
-  assign s_in = in_closed && !in_release;
 
   // The strobe is the XOR of two toggles, one per clock edge, so it is a clean pulse in the clock's
   // low half without gating the clock itself.

@@ -43,7 +43,7 @@ module umbic_ctrl_reset_tb;
     end
 
     // reset again in the middle of integration
-    repeat (80) @(posedge clk);
+    repeat (40) @(posedge clk);
     #130 rst_n = 1'b0;
     #10 sample_outputs();
     #2000 rst_n = 1'b1;

@@ -48,17 +48,10 @@ module umbic_ctrl_tb;
   always @(posedge eoc) t_eoc_rise = $realtime;
   always @(negedge eoc) t_eoc_fall = $realtime;
 
-  // mux overlap and dead time
+  // mux overlap
   int      overlap_count = 0;
-  realtime last_mux_fall = -1.0e9;
-  realtime min_dead_time = 1.0e9;
 
   always @(mux) if ($countones(mux) > 1) overlap_count++;
-
-  always @(negedge s_in or negedge s_ref or negedge s_cm) last_mux_fall = $realtime;
-
-  always @(posedge s_in or posedge s_ref or posedge s_cm)
-    if ($realtime - last_mux_fall < min_dead_time) min_dead_time = $realtime - last_mux_fall;
 
   // strobe in the clock's low half
   int      strobe_errors = 0;
@@ -163,7 +156,7 @@ module umbic_ctrl_tb;
                           input logic expected_ovr);
     expect_true(c_code == expected_code && c_ovr == expected_ovr && c_unr == 1'b0, describe());
     expect_true(c_ref_rise - c_in_rise == n1 * PERIOD, describe());
-    expect_true(c_in_fall - c_in_rise == (n1 - 0.5) * PERIOD, describe());
+    expect_true(c_in_fall == c_ref_rise, describe());
     expect_true(c_ref_fall - c_ref_rise == (expected_code + 1) * PERIOD, describe());
     expect_true(c_strobes == expected_code + 2, describe());
     expect_true(c_eoc_rise == c_ref_fall, describe());
@@ -208,26 +201,33 @@ module umbic_ctrl_tb;
     end_case("de_code_64_round_up");
 
     begin_case();
-    expect_true(c_azn_fall - c_t0 == 61 * PERIOD, $sformatf("azn opened %0.1f ns into AZ",
+    expect_true(c_azn_fall - c_t0 == 29 * PERIOD, $sformatf("azn opened %0.1f ns into AZ",
                                                             c_azn_fall - c_t0));
-    expect_true(c_azx_fall - c_t0 == 62 * PERIOD, $sformatf("azx opened %0.1f ns into AZ",
+    expect_true(c_azx_fall - c_t0 == 30 * PERIOD, $sformatf("azx opened %0.1f ns into AZ",
                                                             c_azx_fall - c_t0));
-    expect_true(c_oos_fall - c_t0 == 63 * PERIOD, $sformatf("oos opened %0.1f ns into AZ",
+    expect_true(c_oos_fall - c_t0 == 31 * PERIOD, $sformatf("oos opened %0.1f ns into AZ",
                                                             c_oos_fall - c_t0));
     end_case("az_release_order");
 
     begin_case();
-    expect_true(c_cm_fall - c_t0 == 63.5 * PERIOD, $sformatf("s_cm opened %0.1f ns into AZ",
-                                                             c_cm_fall - c_t0));
-    expect_true(c_in_rise - c_t0 == 64 * PERIOD, $sformatf("s_in closed %0.1f ns into AZ",
+    expect_true(c_cm_fall - c_t0 == 32 * PERIOD, $sformatf("s_cm opened %0.1f ns into AZ",
+                                                           c_cm_fall - c_t0));
+    expect_true(c_in_rise - c_t0 == 32 * PERIOD, $sformatf("s_in closed %0.1f ns into AZ",
                                                            c_in_rise - c_t0));
-    expect_true(c_in_fall - c_t0 == 127.5 * PERIOD, $sformatf("INT ended %0.1f ns after AZ began",
-                                                              c_in_fall - c_t0));
-    end_case("az_length_64");
+    expect_true(c_in_fall - c_t0 == 96 * PERIOD, $sformatf("INT ended %0.1f ns after AZ began",
+                                                           c_in_fall - c_t0));
+    end_case("az_length_32");
+
+    begin_case();
+    expect_true(c_cm_fall == c_in_rise, $sformatf("s_cm opened %0.1f ns before s_in closed",
+                                                  c_in_rise - c_cm_fall));
+    expect_true(c_in_fall == c_ref_rise, $sformatf("s_in opened %0.1f ns before s_ref closed",
+                                                   c_ref_rise - c_in_fall));
+    end_case("mux_handover_one_edge");
 
     begin_case();
     expect_true(c_ref_rise - c_in_rise == 64 * PERIOD, describe());
-    expect_true(c_in_fall - c_in_rise == 63.5 * PERIOD, describe());
+    expect_true(c_in_fall - c_in_rise == 64 * PERIOD, describe());
     end_case("int_window_64");
 
     begin_case();
@@ -240,8 +240,7 @@ module umbic_ctrl_tb;
     convert(NEVER, 1'b1, c_eoc_fall);
     expect_true(c_code == 0 && c_unr == 1'b1 && c_ovr == 1'b0, describe());
     expect_true(c_ref_rise < c_t0 && c_strobes == 1, describe());
-    expect_true(c_eoc_rise - c_in_rise == 64 * PERIOD && c_eoc_rise - c_in_fall == PERIOD / 2,
-                describe());
+    expect_true(c_eoc_rise - c_in_rise == 64 * PERIOD && c_eoc_rise == c_in_fall, describe());
     end_case("unr_skips_de");
 
     begin_case();
@@ -274,8 +273,8 @@ module umbic_ctrl_tb;
 
     begin_case();
     expect_true(c_ref_rise - c_in_rise == 1024 * PERIOD, describe());
-    expect_true(c_azn_fall - c_t0 == 61 * PERIOD && c_azx_fall - c_t0 == 62 * PERIOD &&
-                c_oos_fall - c_t0 == 63 * PERIOD && c_in_rise - c_t0 == 64 * PERIOD,
+    expect_true(c_azn_fall - c_t0 == 29 * PERIOD && c_azx_fall - c_t0 == 30 * PERIOD &&
+                c_oos_fall - c_t0 == 31 * PERIOD && c_in_rise - c_t0 == 32 * PERIOD,
                 "AZ timing differs in 1024-count mode");
     end_case("int_window_1024");
 
@@ -313,14 +312,13 @@ module umbic_ctrl_tb;
     begin_case();
     convert(46300.0, 1'b0, -1.0);
     check_de(64, 46, 1'b0);
-    expect_true(c_in_rise > t_release + 63 * PERIOD && c_in_rise < t_release + 64 * PERIOD,
+    expect_true(c_in_rise > t_release + 31 * PERIOD && c_in_rise < t_release + 32 * PERIOD,
                 $sformatf("INT began %0.1f ns after reset release", c_in_rise - t_release));
     end_case("after_reset");
 
     // whole-run monitors
     begin_case();
     expect_true(overlap_count == 0, $sformatf("%0d overlaps of s_in, s_ref, s_cm", overlap_count));
-    expect_true(min_dead_time >= 20.0, $sformatf("shortest dead time %0.1f ns", min_dead_time));
     end_case("mux_nonoverlap");
 
     begin_case();

@@ -6,11 +6,12 @@ module umbic_logic_tb;
   localparam realtime PERIOD = 1000.0;
   localparam real FULL_SCALE = 1.024;
   localparam int RAMP_POINTS = 33;
+  localparam int AZ_CLOCKS = 32;
 
   // The model's own error is allowed one count either side of round(N1 vin / 1.024 V).
   localparam int TOLERANCE = 1;
 
-  // the longest conversion, OVR at 1024 counts, takes 2113 clocks
+  // the longest conversion, OVR at 1024 counts, takes 2081 clocks
   localparam int EOC_TIMEOUT = 2200;
 
   logic       clk = 1'b0;
@@ -155,7 +156,7 @@ module umbic_logic_tb;
   // AZ, INT, DE (skipped on UNR, N1 clocks on OVR) and DONE
   function automatic int expected_clocks(input int n1, input int result, input logic under,
                                          input bit after_reset);
-    return (after_reset ? 64 : 65) + n1 + (under ? 0 : result + 1);
+    return AZ_CLOCKS + (after_reset ? 0 : 1) + n1 + (under ? 0 : result + 1);
   endfunction
 
   function automatic string describe();
@@ -284,7 +285,7 @@ module umbic_logic_tb;
     begin_case();
     fork
       begin
-        at_clock(64 + 20.3);
+        at_clock(AZ_CLOCKS + 20.3);
         len = 1'b1;
       end
     join_none
@@ -298,7 +299,7 @@ module umbic_logic_tb;
     begin_case();
     fork
       begin
-        at_clock(64 + 1024 + 100.3);
+        at_clock(AZ_CLOCKS + 1024 + 100.3);
         len = 1'b0;
       end
     join_none
@@ -327,7 +328,7 @@ module umbic_logic_tb;
     convert(1.1, 1'b0);
     expect_true(r_code == 63 && r_ovr === 1'b1, {"setup: ", describe()});
     vin = 0.5;
-    at_clock(30.3);
+    at_clock(AZ_CLOCKS / 2 + 0.3);
     pulse_reset();
     convert(0.75, 1'b0);
     check_in_range(1'b1);
@@ -338,7 +339,7 @@ module umbic_logic_tb;
     convert(-0.05, 1'b0);
     expect_true(r_code == 0 && r_unr === 1'b1, {"setup: ", describe()});
     vin = 0.5;
-    at_clock(64 + 20.3);
+    at_clock(AZ_CLOCKS + 20.3);
     pulse_reset();
     convert(0.25, 1'b0);
     check_in_range(1'b1);
@@ -349,7 +350,7 @@ module umbic_logic_tb;
     convert(1.1, 1'b0);
     expect_true(r_code == 63 && r_ovr === 1'b1, {"setup: ", describe()});
     vin = 0.75;
-    at_clock(64 + 64 + 20.3);
+    at_clock(AZ_CLOCKS + 64 + 20.3);
     pulse_reset();
     convert(0.5, 1'b0);
     check_in_range(1'b1);
@@ -369,7 +370,7 @@ module umbic_logic_tb;
     convert(0.3, 1'b1);
     check_in_range(1'b0);
     vin = 0.3;
-    at_clock(64 + 500.3);
+    at_clock(AZ_CLOCKS + 500.3);
     pulse_reset();
     convert(0.3, 1'b1);
     check_in_range(1'b1);

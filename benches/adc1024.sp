@@ -4,7 +4,7 @@ UMBIC whole converter, one 1024-count conversion
 * follows the code expected, so a near-full-scale input converts too.
 
 .param vsig=0.002 long_mode=1
-.csparam tstop={1100u + 1000u*vsig + 40u} counts=1024 stop_at_eoc=1
+.csparam tstop={1068u + 1000u*vsig + 40u} counts=1024 stop_at_eoc=1
 
 .include $ROOT/benches/conversion.spice
 

@@ -81,9 +81,9 @@ else
   echo "xfer_cnt = $&xfer_cnt"
 end
 
-* lowest VINT after auto-zero, against the op-amp's output floor near 0.25 V; AZ takes 64 clocks
+* lowest VINT after auto-zero, against the op-amp's output floor near 0.25 V; AZ takes 32 clocks
 * from reset, and VINT settles from its operating point inside it
-let t_int = t_start + 66u
+let t_int = t_start + 34u
 meas tran vint_low min v(xdut.vint) from=t_int to=teoc
 
 echo "code = $&code"

@@ -19,10 +19,10 @@ A conversion runs four phases, all counted in clocks of CLK.
 =========  ==================  ====================================================================
 Phase      Clocks              What happens
 =========  ==================  ====================================================================
-AZ         64                  The mux holds U at VCM, the op-amp is closed as a follower onto the
+AZ         32                  The mux holds U at VCM, the op-amp is closed as a follower onto the
                                auto-zero capacitor, and the latch side of the comparator is held
-                               at its bias. The three auto-zero switches open at clocks 61, 62
-                               and 63, in that order.
+                               at its bias. The three auto-zero switches open at clocks 29, 30
+                               and 31, in that order.
 INT        N1 = 64 or 1024     VIN is integrated against VCM. N1 follows LEN as read at the first
                                clock of AZ.
 DE         code + 1, at most   VREFN is integrated until the comparator trips. The latch is
@@ -32,7 +32,7 @@ DONE       1                   CODE, OVR and UNR are registered and EOC is high 
 
 The code is the number of DE clocks before the comparator tripped, so it reads
 round(N1 (VIN - VCM) / 1.024 V). Conversions follow each other without a gap. A conversion therefore
-takes 66 + N1 + code clocks, at most 193 us in the 64-count mode and 2113 us in the 1024-count
+takes 34 + N1 + code clocks, at most 161 us in the 64-count mode and 2081 us in the 1024-count
 mode at 1 MHz.
 
 When VIN is below VCM, VINT ends INT on the wrong side, DE is skipped, CODE reads 0 and UNR is set.
@@ -45,8 +45,8 @@ COMP, and every output is loaded from that next phase at the same rising edge, w
 latency. COMP is read only at the rising edges that end a strobe, the last INT clock and every DE
 clock. At the edge where COMP reads 1 in DE, S_REF opens, EOC rises and CODE, OVR and UNR are
 loaded. No output is a combinational function of COMP, so a late or ringing decision never
-reaches a switch. The strobe and the half-clock releases of S_IN and S_CM depend on the phase and
-the count alone.
+reaches a switch. The strobe depends on the phase and the count alone. At each mux hand-over the
+old switch opens at the rising edge where the new one closes, and the input mux delays the close.
 
 Timing at the pins
 ------------------

@@ -7,7 +7,7 @@ VCM + 1.024 V with a 1 mV step in the 1024-count mode, and a 64-count mode gives
 reading. The auto-zero phase stores the offsets of the integrator's op-amp and of the comparator's
 preamplifier, so the residual offset is held to 2 mV referred to the input.
 
-A conversion runs auto-zero (64 clocks), integration of VIN against VCM (64 or 1024 clocks, set by
+A conversion runs auto-zero (32 clocks), integration of VIN against VCM (64 or 1024 clocks, set by
 LEN), and de-integration against VREFN until the comparator trips. The number of de-integration
 clocks is the code.
 

@@ -175,7 +175,8 @@ signoff: all
 	exit $$status
 
 # Known-answer check of the offset bench at tt, same seed: 0.3 mV added in either sign must read
-# back within 10 uV. Garbled and missing logs must fail the check.
+# back within 10 uV, in the offset and in the zero error. Garbled and missing logs must fail the
+# check, and a made-up consistent set must pass it.
 OFFSET_RUNS := build/test-offset/spec/offset
 OFFSET_LOGS := $(OFFSET_RUNS)/tt_vsig_0.0/run.log $(OFFSET_RUNS)/tt_vsig_0.0003/run.log $(OFFSET_RUNS)/tt_vsig_-0.0003/run.log
 test-offset: all
@@ -186,6 +187,11 @@ test-offset: all
 	tclsh tests/offset_known.tcl $(addprefix tests/cases/offset_garbled/,zero.log plus.log minus.log tight.log) expect-fail
 	tclsh tests/offset_known.tcl $(OFFSET_RUNS)/tt_vsig_0.0/run.log tests/cases/offset_garbled/none.log \
 	  $(OFFSET_RUNS)/tt_vsig_-0.0003/run.log - expect-fail
+	tclsh tests/offset_known.tcl $(addprefix tests/cases/offset_known/,zero.log plus.log minus.log) -
+	tclsh tests/offset_known.tcl tests/cases/offset_known/zero.log tests/cases/offset_garbled/no_zero_err.log \
+	  tests/cases/offset_known/minus.log - expect-fail
+	tclsh tests/offset_known.tcl tests/cases/offset_known/zero.log tests/cases/offset_garbled/zero_err_sign.log \
+	  tests/cases/offset_known/minus.log - expect-fail
 
 # The same with the zero conversion rerun at tolerances ten times tighter, which must move the
 # figure by under 10 uV. Outside CI: the tight run takes about 7 minutes.

@@ -21,9 +21,10 @@ rrefn vrefn_s vrefn 1k
 ibias avdd ibias 10u
 rbias avdd ibias 10meg
 
-* ISFET model, vsig above VCM, stepping by vstep at tstep where a deck sets one
-.param vstep=0 tstep=1
-vsig drive vcm_s pwl(0 {vsig} {tstep} {vsig} {tstep+0.1u} {vsig+vstep})
+* ISFET model, vsig above VCM, stepping by vstep at tstep and back at tback where a deck sets them
+.param vstep=0 tstep=1 tback=2
+vsig drive vcm_s pwl(0 {vsig} {tstep} {vsig} {tstep+0.1u} {vsig+vstep} {tback} {vsig+vstep}
++ {tback+0.1u} {vsig})
 xisfet vin drive isfet
 
 * 1 MHz clock, reset released between edges, LEN from long_mode
@@ -59,5 +60,5 @@ ceocdelay eoc_delayed 0 1p
 * The controller's outputs read 0 at the operating point, before d_cosim has run, so the
 * auto-zero switches and S_oos are open there and CAZ, Cint and the Coos plates have no DC
 * path. These nodes are set for the operating point only. Reset closes the switches at once,
-* and the 64 clocks of AZ settle them.
+* and the 32 clocks of AZ settle them.
 .ic v(xdut.xint.x)={vdd/2} v(xdut.xint.n)={vdd/2} v(xdut.xcmp.latp)={vdd/2} v(xdut.xcmp.latn)={vdd/2}

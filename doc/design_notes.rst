@@ -140,6 +140,29 @@ The offset bench took seven minutes a run
    compares it with a run at reltol 1e-5, vntol 1e-8 and abstol 1e-15. The known-answer test
    (`make test-offset`) then read +0.30013 and -0.29940 mV for 0.3 mV added and taken.
 
+The offset read the strobe of the last INT clock
+   With the 32-clock auto-zero and each mux hand-over at one rising edge, the first tt run of
+   the offset deck still read 20 ns before the hand-over edges and gave -0.170 mV. The reading
+   that ends INT then falls in the low half of the last INT clock, whose strobe kicks the
+   op-amp's bias (the DE ripple of the design review) and lifts the voltage across Cint by
+   6.7 uV within half a clock, in both conversions alike. Before the change S_IN opened at the
+   falling edge, ahead of that strobe. Every reading now sits 20 ns before a falling edge, which
+   ends the window before the strobe, and the same run read -0.014 mV. The window now begins
+   with 0.52 us on S_CM, so 0.3 mV added reads back 0.8 % short (+0.29756 and -0.29743 mV).
+
+The zero error could not be read from the zero conversion
+   A conversion of VIN = VCM runs DE or skips it on a few microvolts against the comparator's
+   trip level, so S_REF need not close in it at all. Readings within a few hundred ns of
+   S_REF's closing were also dominated by Rint's and Cff's own response to the VREFN step and by
+   the ringing of U. With the response to a 0.25 V step at the start of INT scaled and taken
+   off, the figure read -2.2 mV 20 ns after the close at tt and -0.06 mV 1 us after. The second
+   conversion now takes its known 0.25 V as a 40 us pulse inside INT, so it ends on VCM and
+   always runs DE, and its drift up to half a clock after S_REF has closed is read against a
+   copy of Rint and Cff into a node held at VCM. That copy is fed with the pulse, and with VREFN
+   from the moment U reaches it, so the line's own lag drops out. At tt the zero error read
+   +0.076 mV. Read at the same phase later in DE it grows to +0.109 mV after four clocks, and
+   within each DE clock it swings by about 0.15 mV either way as the strobe moves N.
+
 Whole converter
 ---------------
 
@@ -310,10 +333,11 @@ also the same line for line.
 The unr and ovr benches run two 64-count conversions at tt. The first is of VCM - 0.1 V or of
 VCM + 1.1 V and must set its flag (code 0 with UNR, 63 with OVR). The ISFET source then steps to
 VCM + 0.5 V, and the second conversion must read within a count of 31.25. The step comes in the
-second conversion's AZ, while S_in is open, at 150 us in the under-range deck and at 205 us in
+second conversion's AZ, while S_in is open, at 110 us in the under-range deck and at 173 us in
 the over-range deck. No single time fits both, because the under-range conversion ends near
-130 us and the next INT starts near 195 us, while the over-range conversion ends near 194 us.
-Both read right: code 0 with UNR and code 63 with OVR, each followed by 31 against 31.25.
+98 us and the next INT starts near 131 us, while the over-range conversion ends near 162 us.
+With the 64-clock auto-zero both read right at tt: code 0 with UNR and code 63 with OVR, each
+followed by 31 against 31.25.
 
 The second conversion's code could not be read
    The first under-range deck stopped at bit 2 of the second readout with a find out of
@@ -329,7 +353,7 @@ The logic bench (tests/umbic_logic_tb.sv, `make logic-bench`) drives the model t
 alone. It runs a ramp of 33 inputs in each mode against round(N1 vin / 1.024 V) with one count
 of tolerance for the model's own error, OVR and UNR in both modes, LEN changed in AZ, INT and DE,
 and RST_N asserted in AZ, INT, DE and DONE over a result that is not zero. Every conversion is
-also timed from the EOC before it, which must be 65 + N1 + code + 1 clocks (65 + N1 on UNR), so
+also timed from the EOC before it, which must be 33 + N1 + code + 1 clocks (33 + N1 on UNR), so
 a counter that is one clock off fails even where the code stays within its tolerance. So far the
 bench has run only on the ideal test double in tests/doubles, which gives failures = 0, because
 the model is not yet in the project. On copies of the controller and the double it failed as

@@ -1,21 +1,22 @@
 # Known-answer check of the offset bench. With the same seed, 0.3 mV added to the zero conversion
-# must read back within 10 uV in either sign, and the zero conversion with every tolerance ten
-# times tighter, where given, must move the figure by under 10 uV.
+# must read back within 10 uV in either sign, in the offset and in the zero error of the whole
+# conversion, and the zero conversion with every tolerance ten times tighter, where given, must
+# move both by under 10 uV.
 # Usage: tclsh tests/offset_known.tcl ZERO PLUS MINUS [TIGHT|-] [expect-fail], each a run.log
 
 set step_mv 0.3
 set tolerance_mv 0.010
 
-proc vos {path} {
+proc figure {path name} {
     if {![file readable $path]} {
         return -code error "no run log $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set found [regexp -all -line -inline {^vos_mv = (\S+)$} $text]
+    set found [regexp -all -line -inline "^$name = (\\S+)\$" $text]
     if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
-        return -code error "no single numeric vos_mv in $path"
+        return -code error "no single numeric $name in $path"
     }
     return [lindex $found 1]
 }
@@ -36,16 +37,18 @@ proc judge {name read expected} {
     if {$ok} {incr passed} else {incr failed}
 }
 
-if {[catch {
-    set zero [vos $zero_log]
-    judge "0.3 mV added" [expr {[vos $plus_log] - $zero}] $step_mv
-    judge "0.3 mV taken" [expr {[vos $minus_log] - $zero}] [expr {-$step_mv}]
-    if {$tight_log ne "-"} {
-        judge "tolerances ten times tighter" [expr {[vos $tight_log] - $zero}] 0
+foreach name {vos_mv zero_err_mv} {
+    if {[catch {
+        set zero [figure $zero_log $name]
+        judge "$name, 0.3 mV added" [expr {[figure $plus_log $name] - $zero}] $step_mv
+        judge "$name, 0.3 mV taken" [expr {[figure $minus_log $name] - $zero}] [expr {-$step_mv}]
+        if {$tight_log ne "-"} {
+            judge "$name, tolerances ten times tighter" [expr {[figure $tight_log $name] - $zero}] 0
+        }
+    } message]} {
+        puts "FAIL: $message"
+        incr failed
     }
-} message]} {
-    puts "FAIL: $message"
-    incr failed
 }
 
 # the garbled cases must fail, so their verdict is inverted

@@ -21,7 +21,7 @@ let teoc = 0
 meas tran dvdd_top max v(dvdd)
 let eoc_rel = v(eoc) - dvdd_top / 2
 meas tran teoc when eoc_rel=0 rise=1
-if teoc < 100u
+if teoc < 90u
   echo "error: no end of conversion"
   quit 1
 end

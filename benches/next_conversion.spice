@@ -5,7 +5,7 @@
 .control
 let teoc_next = 0
 meas tran teoc_next when eoc_rel=0 rise=2
-if teoc_next < teoc + 100u
+if teoc_next < teoc + 90u
   echo "error: no second end of conversion"
   quit 1
 end

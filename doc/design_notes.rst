@@ -336,8 +336,8 @@ VCM + 0.5 V, and the second conversion must read within a count of 31.25. The st
 second conversion's AZ, while S_in is open, at 110 us in the under-range deck and at 173 us in
 the over-range deck. No single time fits both, because the under-range conversion ends near
 98 us and the next INT starts near 131 us, while the over-range conversion ends near 162 us.
-With the 64-clock auto-zero both read right at tt: code 0 with UNR and code 63 with OVR, each
-followed by 31 against 31.25.
+Both read right: code 0 with UNR (tt) and code 63 with OVR (ss_cold), each followed by 31
+against 31.25.
 
 The second conversion's code could not be read
    The first under-range deck stopped at bit 2 of the second readout with a find out of
@@ -345,6 +345,12 @@ The second conversion's code could not be read
    waveform as a vector under the node's name, so `let code2 = 0` replaced the waveform of the
    output code2 with a single point. The second readout's vectors now end in _next, and none of
    them shares a name with a node.
+
+The under-range conversion found no end of conversion
+   With the 32-clock auto-zero the first unr run at tt stopped with "no end of conversion". The
+   conversion deck took an EOC before 100 us for a failed measure, but an under-range
+   conversion now ends at 97.5 us. The bound is now 90 us, and the next conversion's EOC must
+   come at least 90 us after the first.
 
 Controller bench and flow
 -------------------------
@@ -530,3 +536,12 @@ The converter benches simulated every finger of the drawn cells as its own devic
    The clean-clone CI run of commit 767eee7, which changed a deck's comment, the merge script's
    heading and documents after that, took 48 min 32 s alone on the machine (spec stage 2003 s,
    faults 895 s), SIGNOFF PASS on all four configurations, with the same values.csv.
+
+The 32-clock auto-zero saved less run time than its share of the stop time
+   AZ has no strobe and, after its first microseconds, no switch edge, so ngspice crosses it in
+   far fewer iterations than INT and DE. Run side by side at tt, a 64-count conversion of 0.5 V
+   (adc64, EOC at 129.5 us against 161.5 us) took 125 s with the 32-clock AZ and 130 s with a
+   64-clock AZ on the same hand-overs, 4 % less rather than the 20 % that its stop time
+   suggests. The offset deck gained more, because it now stops half a clock into the second
+   conversion's DE (196.3 us against 270 us): 53 s against 96 s at tt and 54 s against 100 s at
+   ss_cold, with other simulations on the machine.

@@ -160,8 +160,8 @@ The zero error could not be read from the zero conversion
    always runs DE, and its drift up to half a clock after S_REF has closed is read against a
    copy of Rint and Cff into a node held at VCM. That copy is fed with the pulse, and with VREFN
    from the moment U reaches it, so the line's own lag drops out. At tt the zero error read
-   +0.076 mV. Read at the same phase later in DE it grows to +0.109 mV after four clocks, and
-   within each DE clock it swings by about 0.15 mV either way as the strobe moves N.
+   +0.076 mV. Read at the same phase in the next DE clocks it rose to +0.136 mV after four
+   clocks, and within each DE clock it swung between -0.27 and +0.28 mV as the strobe moved N.
 
 Whole converter
 ---------------

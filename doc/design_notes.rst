@@ -163,6 +163,12 @@ The zero error could not be read from the zero conversion
    +0.076 mV. Read at the same phase in the next DE clocks it rose to +0.136 mV after four
    clocks, and within each DE clock it swung between -0.27 and +0.28 mV as the strobe moved N.
 
+The 32-clock auto-zero settles at the slowest corner. On a copy of the controller with the
+64-clock auto-zero and the same hand-overs (not kept), with the pulse moved 64 us later, the
+offset deck read -0.013972 mV at tt and -0.015554 mV at ss_cold, against -0.014037 and
+-0.015575 mV with 32 clocks, and the zero error moved by 0.06 and 0.02 uV. The over-range deck
+at ss_cold read code 63 with OVR and then 31 against 31.25.
+
 Whole converter
 ---------------
 

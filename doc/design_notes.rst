@@ -147,12 +147,16 @@ The offset read the strobe of the last INT clock
    op-amp's bias (the DE ripple of the design review) and lifts the voltage across Cint by
    6.7 uV within half a clock, in both conversions alike. Before the change S_IN opened at the
    falling edge, ahead of that strobe. Every reading now sits 20 ns before a falling edge, which
-   ends the window before the strobe, and the same run read -0.014 mV. The window now begins
-   with 0.52 us on S_CM, so 0.3 mV added reads back 0.8 % short (+0.29756 and -0.29743 mV).
+   ends the window before the strobe, and the same run read -0.014 mV. The deck before the
+   change read -0.199 mV with the half-clock releases, so nearly all of that figure was the
+   float of U after S_CM opened, as the design review had traced. The window now begins with
+   0.52 us on S_CM, so 0.3 mV added reads back 0.8 % short (+0.29756 and -0.29743 mV).
 
 The zero error could not be read from the zero conversion
-   A conversion of VIN = VCM runs DE or skips it on a few microvolts against the comparator's
-   trip level, so S_REF need not close in it at all. Readings within a few hundred ns of
+   Whether a conversion of VIN = VCM runs DE or skips it rests on tens of microvolts at the
+   comparator, so S_REF need not close in it at all. At tt the last INT clock's strobe moves N,
+   and VINT with it, by about -0.15 mV during its own decision, so an adc64 conversion of
+   VCM - 2 mV still ran DE and read code 0 without UNR. Readings within a few hundred ns of
    S_REF's closing were also dominated by Rint's and Cff's own response to the VREFN step and by
    the ringing of U. With the response to a 0.25 V step at the start of INT scaled and taken
    off, the figure read -2.2 mV 20 ns after the close at tt and -0.06 mV 1 us after. The second

@@ -22,7 +22,7 @@ let teoc = 0
 meas tran dvdd_top max v(dvdd)
 let eoc_rel = v(eoc) - dvdd_top / 2
 meas tran teoc when eoc_rel=0 rise=1
-if teoc < 100u
+if teoc < 90u
   echo "error: no end of conversion"
   quit 1
 end
@@ -121,9 +121,9 @@ else
   end
 end
 
-* lowest VINT after auto-zero, against the op-amp's output floor near 0.25 V; AZ takes 64 clocks
+* lowest VINT after auto-zero, against the op-amp's output floor near 0.25 V; AZ takes 32 clocks
 * from reset, and VINT settles from its operating point inside it
-let t_int = t_start + 66u
+let t_int = t_start + 34u
 meas tran vint_low min v(xdut.vint) from=t_int to=teoc
 
 echo "code = $&code"

@@ -190,6 +190,39 @@ The offset bench took seven minutes a run
    compares it with a run at reltol 1e-5, vntol 1e-8 and abstol 1e-15. The known-answer test
    (`make test-offset`) then read +0.30013 and -0.29940 mV for 0.3 mV added and taken.
 
+The offset read the strobe of the last INT clock
+   With the 32-clock auto-zero and each mux hand-over at one rising edge, the first tt run of
+   the offset deck still read 20 ns before the hand-over edges and gave -0.170 mV. The reading
+   that ends INT then falls in the low half of the last INT clock, whose strobe kicks the
+   op-amp's bias (the DE ripple of the design review) and lifts the voltage across Cint by
+   6.7 uV within half a clock, in both conversions alike. Before the change S_IN opened at the
+   falling edge, ahead of that strobe. Every reading now sits 20 ns before a falling edge, which
+   ends the window before the strobe, and the same run read -0.014 mV. The deck before the
+   change read -0.199 mV with the half-clock releases, so nearly all of that figure was the
+   float of U after S_CM opened, as the design review had traced. The window now begins with
+   0.52 us on S_CM, so 0.3 mV added reads back 0.8 % short (+0.29756 and -0.29743 mV).
+
+The zero error could not be read from the zero conversion
+   Whether a conversion of VIN = VCM runs DE or skips it rests on tens of microvolts at the
+   comparator, so S_REF need not close in it at all. At tt the last INT clock's strobe moves N,
+   and VINT with it, by about -0.15 mV during its own decision, so an adc64 conversion of
+   VCM - 2 mV still ran DE and read code 0 without UNR. Readings within a few hundred ns of
+   S_REF's closing were also dominated by Rint's and Cff's own response to the VREFN step and by
+   the ringing of U. With the response to a 0.25 V step at the start of INT scaled and taken
+   off, the figure read -2.2 mV 20 ns after the close at tt and -0.06 mV 1 us after. The second
+   conversion now takes its known 0.25 V as a 40 us pulse inside INT, so it ends on VCM and
+   always runs DE, and its drift up to half a clock after S_REF has closed is read against a
+   copy of Rint and Cff into a node held at VCM. That copy is fed with the pulse, and with VREFN
+   from the moment U reaches it, so the line's own lag drops out. At tt the zero error read
+   +0.076 mV. Read at the same phase in the next DE clocks it rose to +0.136 mV after four
+   clocks, and within each DE clock it swung between -0.27 and +0.28 mV as the strobe moved N.
+
+The 32-clock auto-zero settles at the slowest corner. On a copy of the controller with the
+64-clock auto-zero and the same hand-overs (not kept), with the pulse moved 64 us later, the
+offset deck read -0.013972 mV at tt and -0.015554 mV at ss_cold, against -0.014037 and
+-0.015575 mV with 32 clocks, and the zero error moved by 0.06 and 0.02 uV. The over-range deck
+at ss_cold read code 63 with OVR and then 31 against 31.25.
+
 Whole converter
 ---------------
 
@@ -478,10 +511,11 @@ also the same line for line.
 The unr and ovr benches run two 64-count conversions at tt. The first is of VCM - 0.1 V or of
 VCM + 1.1 V and must set its flag (code 0 with UNR, 63 with OVR). The ISFET source then steps to
 VCM + 0.5 V, and the second conversion must read within a count of 31.25. The step comes in the
-second conversion's AZ, while S_in is open, at 150 us in the under-range deck and at 205 us in
+second conversion's AZ, while S_in is open, at 110 us in the under-range deck and at 173 us in
 the over-range deck. No single time fits both, because the under-range conversion ends near
-130 us and the next INT starts near 195 us, while the over-range conversion ends near 194 us.
-Both read right: code 0 with UNR and code 63 with OVR, each followed by 31 against 31.25.
+98 us and the next INT starts near 131 us, while the over-range conversion ends near 162 us.
+Both read right: code 0 with UNR (tt) and code 63 with OVR (ss_cold), each followed by 31
+against 31.25.
 
 The second conversion's code could not be read
    The first under-range deck stopped at bit 2 of the second readout with a find out of
@@ -490,6 +524,12 @@ The second conversion's code could not be read
    output code2 with a single point. The second readout's vectors now end in _next, and none of
    them shares a name with a node.
 
+The under-range conversion found no end of conversion
+   With the 32-clock auto-zero the first unr run at tt stopped with "no end of conversion". The
+   conversion deck took an EOC before 100 us for a failed measure, but an under-range
+   conversion now ends at 97.5 us. The bound is now 90 us, and the next conversion's EOC must
+   come at least 90 us after the first.
+
 Controller bench and flow
 -------------------------
 
@@ -497,7 +537,7 @@ The logic bench (tests/umbic_logic_tb.sv, `make logic-bench`) drives the model t
 alone. It runs a ramp of 33 inputs in each mode against round(N1 vin / 1.024 V) with one count
 of tolerance for the model's own error, OVR and UNR in both modes, LEN changed in AZ, INT and DE,
 and RST_N asserted in AZ, INT, DE and DONE over a result that is not zero. Every conversion is
-also timed from the EOC before it, which must be 65 + N1 + code + 1 clocks (65 + N1 on UNR), so
+also timed from the EOC before it, which must be 33 + N1 + code + 1 clocks (33 + N1 on UNR), so
 a counter that is one clock off fails even where the code stays within its tolerance. So far the
 bench has run only on the ideal test double in tests/doubles, which gives failures = 0, because
 the model is not yet in the project. On copies of the controller and the double it failed as
@@ -674,3 +714,12 @@ The converter benches simulated every finger of the drawn cells as its own devic
    The clean-clone CI run of commit 767eee7, which changed a deck's comment, the merge script's
    heading and documents after that, took 48 min 32 s alone on the machine (spec stage 2003 s,
    faults 895 s), SIGNOFF PASS on all four configurations, with the same values.csv.
+
+The 32-clock auto-zero saved less run time than its share of the stop time
+   AZ has no strobe and, after its first microseconds, no switch edge, so ngspice crosses it in
+   far fewer iterations than INT and DE. Run side by side at tt, a 64-count conversion of 0.5 V
+   (adc64, EOC at 129.5 us against 161.5 us) took 125 s with the 32-clock AZ and 130 s with a
+   64-clock AZ on the same hand-overs, 4 % less rather than the 20 % that its stop time
+   suggests. The offset deck gained more, because it now stops half a clock into the second
+   conversion's DE (196.3 us against 270 us): 53 s against 96 s at tt and 54 s against 100 s at
+   ss_cold, with other simulations on the machine.

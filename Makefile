@@ -231,14 +231,21 @@ fullscale: all
 	signoff sim sweeps/fullscale.toml fullscale fullscale_model --corner $(FULLSCALE_CORNERS) \
 	  --at vsig=$(FULLSCALE_VSIG) --out build/fullscale
 
-# 100 fixed seeds of the residual offset and of the comparator's trip level at tt.
-# The two benches run side by side, each in its own folder, on MISMATCH_JOBS cores between them.
+# 100 fixed seeds of the residual offset and of the comparator's trip level at tt and at
+# ss_hot_bcs, where the preamp's gain is lowest. The two benches run side by side, each in its own
+# folder, on MISMATCH_JOBS cores between them; MISMATCH_BENCHES narrows the run to one of them.
 MISMATCH_JOBS ?= 5 2
+MISMATCH_CORNERS ?= tt,ss_hot_bcs
+MISMATCH_BENCHES ?= offset trip
 mismatch: all
-	signoff sim signoff/umbic.toml offset --corner tt --samples 100 -j $(word 1,$(MISMATCH_JOBS)) \
-	  --out build/mismatch/offset & offset=$$!; \
-	signoff sim signoff/umbic.toml trip --corner tt --samples 100 -j $(word 2,$(MISMATCH_JOBS)) \
-	  --out build/mismatch/trip; status=$$?; wait $$offset && exit $$status
+	@status=0; pids=""; jobs="$(MISMATCH_JOBS)"; index=1; \
+	for bench in $(MISMATCH_BENCHES); do \
+	  j=$$(echo $$jobs | cut -d' ' -f$$index); index=$$((index + 1)); \
+	  signoff sim signoff/umbic.toml $$bench --corner $(MISMATCH_CORNERS) --samples 100 -j $${j:-1} \
+	    --out build/mismatch/$$bench > build/mismatch-$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(MISMATCH_BENCHES); do tail -5 build/mismatch-$$bench.log; done; exit $$status
 
 # The datasheet's curves: the op-amp's loop gain at tt, the model's transfer and INL at its worst
 # corner, and the histograms of `make mismatch`, drawn by doc/plots.py with matplotlib, which is

@@ -83,8 +83,8 @@ else
 end
 
 * The summing node's mean in INT and in DE against its level at the end of AZ, and its ripple in
-* DE once the line has taken the step. The strobes must not move it, or the comparator sees VINT
-* displaced at every strobe.
+* DE from 10 us on, once the line has taken the step. The strobes must not move it, or the
+* comparator sees VINT displaced at every strobe.
 let n_rel = v(xdut.xint.n) - v(vcm)
 let azn_rel = v(xdut.azn_h) - v(avdd) / 2
 let in_rel = v(xdut.s_in) - v(dvdd) / 2
@@ -107,8 +107,8 @@ else
   meas tran n_int avg n_rel from=$&int_from to=$&t_in_end
   let n_int_uv = (n_int - n_az) * 1e6
   echo "n_int_uv = $&n_int_uv"
-  let de_from = t_ref + 3u
-  if t_ref > 0 & t_hit > de_from + 2u
+  let de_from = t_ref + 10u
+  if t_ref > 0 & t_hit > de_from + 3u
     meas tran n_de avg n_rel from=$&de_from to=$&t_hit
     meas tran n_de_max max n_rel from=$&de_from to=$&t_hit
     meas tran n_de_min min n_rel from=$&de_from to=$&t_hit

@@ -260,3 +260,153 @@ the kit's models. It found the faults below, and the design carries each fix.
      - The amendment gave 10 uA and 70 mV for the preamp tail; the kit gives 13.5 uA and 92 mV.
      - Stated from simulation in the preamp sheet.
      - preamp_gain.
+
+Review of the drawn core
+------------------------
+
+With the op-amp, the auto-zero switches and the preamp drawn and extracted, the converter was read
+again as schematics, layout scripts, extracted netlists, benches and one conversion's waveforms,
+and run outside CI on mismatch seeds CI never uses (70001 to 70030), at two crossings and on
+1024-count conversions near codes 500 and 900. Every row held. The findings are about what the
+figures hid and what the next steps need.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R17
+     - medium
+     - The residual offset (-0.200 mV at tt) was not the auto-zero's. S_CM opened half a clock
+       before S_IN closed, and its charge stepped the floating U by about -15 mV, which Rint
+       integrated for 0.5 us. The second float, S_IN opening to S_REF closing, was outside the
+       figure.
+     - Each hand-over happens at one rising edge, and each mux gate is closed by an interlocked
+       RC driver only once the other two are open, 25 to 58 ns later over the corners. The gates
+       are PMOS 3 um and NMOS 1.5 um. The offset bench also prints the zero error of the whole
+       conversion through S_REF's closing. At tt the offset is -0.022 mV (ten seeds -0.026 to
+       -0.022 mV) and the zero error 0.121 mV.
+     - offset, offset_mc and the project row zero_err (within 0.5 mV) at every corner; inmux_bbm
+       on the drawn mux.
+   * - R18
+     - medium
+     - The decision bench stepped its overdrive 0.9 us before an ideal strobe on the latch, so
+       the level shifter, the delay cell and the preamp's settling were left out.
+     - The strobe comes from the controller's DVDD level through lvlup and the delay cell, and
+       VINT moves at the DE slope with 1 mV of overdrive at the strobe. tdec_ns is timed from
+       the strobe and tstep_ns from the input step (2.77 and 845 ns at tt, latch extracted).
+     - comp_delay at every corner on the new bench.
+   * - R19
+     - low
+     - At every DE strobe the delay cell kicked the shared bias line vbn by about 1 mV, and the
+       op-amp's tail followed, so N rippled by about 350 uV and VINT was displaced at the strobe.
+     - The op-amp takes its bias from its own branch of the bias cell (1 MOhm of rhigh into
+       4 pF from the reference diode). N is flat in DE, and the crossing at tt moved by
+       -0.14 count.
+     - The conversion decks print N's mean in INT and DE against its AZ level and its DE ripple.
+   * - R20
+     - low
+     - The op-amp's mirror dummies hung on o1, its pair straps were stacked rather than mirrored,
+       vbn ran beside the preamp's inn, and both extractions held floating pieces.
+     - R20_FIX
+     - The op-amp's and the preamp's cell benches print the pair's capacitance asymmetry from
+       the extracted netlist (gates, drains or outputs, gate to own drain, drain to tail or vbn
+       to input), with a known-answer test of the script.
+   * - R21
+     - medium
+     - Cint and CAZ were 100 um cmim plates, above the 5,625 um2 that MIM.g allows for one MIM,
+       and no bottom plate carried its substrate capacitance.
+     - Cint is eight and CAZ four 70.7 um units. Cint's bottom plate is on VINT, which the
+       op-amp drives, and CAZ's on N, which the loop holds, so that X, which stores the offset,
+       carries no substrate capacitance. Each carries an estimated bottom-plate load (360 and
+       180 fF) until it is drawn.
+     - Every converter row on the unit netlists.
+   * - R22
+     - medium
+     - At ss_hot_bcs the trip level spread with sd 0.079 mV over seeds 70001 to 70010, 3 sigma
+       0.24 mV against the 0.2 mV budget, because the preamp's gain is lowest there.
+     - The latch's input pair is 96u/2u, four times the area, and its cross-coupled and
+       precharge devices four times the area at the same W/L. Over seeds 1 to 10 at ss_hot_bcs
+       with the latch extracted the trip level spans -0.188 to +0.136 mV at 3 sigma about the
+       mean (sd 0.054 mV). The latch is drawn common-centroid.
+     - The project row comp_trip_mc_bcs (3 sigma over ten seeds at ss_hot_bcs) and `make
+       mismatch` at tt and ss_hot_bcs.
+   * - R23
+     - high
+     - The sign-off took 426 core-minutes, about 3.5 hours on a 2-core machine against CI's two.
+     - The model bench is split: model derives the parameters and runs the ramp, and agree runs
+       the three transistor conversions, so INL and the planted Cff fault need no transistor
+       conversion. AZ takes 32 clocks. CI prints the core-minutes it used.
+     - CI's own line of core-minutes; ci-cpu in the pending list while it exceeds 200.
+   * - R24
+     - low
+     - In the 1024-count mode the transfer near code 900 sat 0.2 to 0.3 count lower than near
+       code 500, a gain error of about 0.05 % that no row sees.
+     - The term is the input path: the ISFET's 10 kOhm source and S_IN's on-resistance sit in
+       series with Rint in INT, against 1 kOhm and S_REF in DE, which is about -0.04 % of gain.
+       The model already carries both paths and shows the same slope (500.3 mV reads 500 with
+       its crossing at -0.21 count, 900.3 mV reads 900 at -0.37 count, tt). The integrator
+       alone, timed ideally, adds about -0.01 % with an ideal line and with a single-pole op-amp
+       alike.
+     - `make fullscale`, which prints the model's code beside the transistors' at tt and
+       ss_hot_bcs.
+
+Review of the changed controller timing and input mux
+-----------------------------------------------------
+
+The hand-overs at one edge, the interlocked mux and the 32-clock auto-zero were written up as a
+change to the plan and reviewed before the circuits changed, by a reviewer who had no part in
+them and read only the specification, the plan and the change. The review worked its cases by
+hand and with three small ngspice decks of kit devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R25
+     - high
+     - At the start of DE a Cff plate of plain cmim would dump all its charge onto N at once, so
+       the lowest codes would trip early (read on an ideal line with Cff and no series
+       resistor).
+     - Already in the design: Cff reaches N through 5.5 MOhm of rhigh, so its charge arrives at
+       the line's own rate (0.07 count at most at tt after a DE step).
+     - cff_lag at every corner, code_low and code1024_low.
+   * - R26
+     - medium
+     - Mux gates of PMOS 2 um and NMOS 1 um reach 6.6 kOhm at ss and 85 C, above the plan's
+       5 kOhm.
+     - PMOS 3 um and NMOS 1.5 um: 4.46 kOhm worst (ss_hot), 2.86 kOhm at tt.
+     - The inmux cell bench prints the worst on-resistance from 0.5 to 2.9 V at every corner.
+   * - R27
+     - low
+     - An RC delay spreads 2.5 to 1 over the corners, so a 60 ns ceiling leaves about 24 ns at
+       bcs and 85 C, and nothing stops two closed switches if DVDD returns without RST_N.
+     - Each gate's driver is a NAND of its own phase and the other two gates' drivers with an
+       RC in its pull-down, so a switch closes only once the other two are open; both gates of
+       a pair follow one node. The shortest break-before-make is 25.6 ns at ss_hot_bcs on the
+       extraction (25.1 ns at ff, 3.6 V, 85 C, bcs, a crossing).
+     - inmux_bbm (at least 20 ns) on the drawn mux at every corner; the cell bench also checks
+       that a phase asked for while another gate is closed stays open.
+   * - R28
+     - low
+     - DE now starts one close delay after its clock edge, so code k starts 0.03 to 0.06 count
+       later, and the model would not know it.
+     - The model takes the delay from a block deck at each corner (benches/model_mux.sp). The
+       crossings stay centred (0.047 count at tt, 0.036 at ss_hot_bcs, -0.031 at ff_cold, vsig
+       0.5 V), so the strobe was not moved.
+     - xfer and model_agree at every corner.
+
+Checked in the same review and found sound: the integration window stays N1 clocks in both modes;
+the last INT strobe is decided before the hand-over; 32 clocks of AZ settle at ss_cold after
+reset and after an over-range conversion (the offset bench moved by 0.07 uV at tt and 0.02 uV at
+ss_cold against 64 clocks); RST_N in any phase opens the closed switch at once; kT/C on U and the
+switches' noise are negligible against CAZ's.

@@ -164,3 +164,14 @@ proc draw::extblock {inst w l} {
     catch {set old [property MASKHINTS_EXTBLOCK]}
     property MASKHINTS_EXTBLOCK {*}$old {*}$hints
 }
+
+# metal2 line along a tie strip, with a via1 every step microns, so that the
+# straps of neighbouring rows face the strip's net instead of each other
+proc draw::shield {x1 x2 y1 y2 {step 5.0}} {
+    set y [expr {($y1 + $y2) / 2.0}]
+    draw::rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    set count [expr {int(($x2 - $x1 - 0.6) / $step)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        draw::via via1 [expr {$x1 + 0.3 + $k * $step}] $y
+    }
+}

@@ -16,12 +16,15 @@ set pitch 1.0
 set strip 0.6
 
 # trunk columns left of the rows
-set x_tail -4
-set x_o1 -6
-set x_d2 -8
-set x_inn -10
+# Each gate trunk sits beside its own drain trunk, and both drains beside the
+# tail, so that the two halves see the same neighbours. vbn keeps a free
+# column off inp.
+set x_inn -4
+set x_d2 -6
+set x_tail -8
+set x_o1 -10
 set x_inp -12
-set x_vbn -14
+set x_vbn -16
 set x_left -1.5
 
 # tail and sinks: MT1 MT2 M71..M76, a dummy finger at each end
@@ -57,18 +60,34 @@ set rz_bottom [draw::label_at xrz R2]
 set band_top [expr {max($t_vbn + 1.0, [lindex $rz_box 3] + 1.5)}]
 
 # input pair rows, common centroid: A is M1 (inp, o1), B is M2 (inn, d2)
+# Below each row the tail strap sits between the two drain straps, and the
+# second row swaps which drain and which gate run nearest, so that the sum
+# over both rows is the same for either half. The first row keeps o1 lowest,
+# where the nulling resistor meets it.
 set patterns {ABBAABBAAB BAABBAABBA}
+set near_nets {B A}
 set pair_rows {}
 set index 0
-foreach pattern $patterns {
+foreach pattern $patterns near $near_nets {
     set strip_y $band_top
     set bottom [expr {$strip_y + $strip + 3.5 * $pitch}]
     set row [draw::row xp$index sg13_hv_nmos 0 [expr {$bottom - 0.3}] 20 4 22]
-    set y_tail [expr {[dict get $row bottom] - $pitch}]
-    set y_o1 [expr {[dict get $row bottom] - 2 * $pitch}]
-    set y_d2 [expr {[dict get $row bottom] - 3 * $pitch}]
-    set y_inp [expr {[dict get $row pad_top] + $pitch}]
-    set y_inn [expr {[dict get $row pad_top] + 2 * $pitch}]
+    set y_near [expr {[dict get $row bottom] - $pitch}]
+    set y_tail [expr {[dict get $row bottom] - 2 * $pitch}]
+    set y_far [expr {[dict get $row bottom] - 3 * $pitch}]
+    set y_gate_near [expr {[dict get $row pad_top] + $pitch}]
+    set y_gate_far [expr {[dict get $row pad_top] + 2 * $pitch}]
+    if {$near eq "A"} {
+        set y_o1 $y_near
+        set y_d2 $y_far
+        set y_inp $y_gate_near
+        set y_inn $y_gate_far
+    } else {
+        set y_o1 $y_far
+        set y_d2 $y_near
+        set y_inp $y_gate_far
+        set y_inn $y_gate_near
+    }
     for {set k 1} {$k <= 21} {incr k 2} {
         draw::drop $row $k $y_tail
     }
@@ -88,10 +107,10 @@ foreach pattern $patterns {
             draw::rise $row [expr {$first + 1}] $y_inn
         }
     }
-    dict set row straps [list $y_tail $y_o1 $y_d2 $y_inp $y_inn]
+    dict set row straps [dict create tail $y_tail o1 $y_o1 d2 $y_d2 inp $y_inp inn $y_inn]
     dict set row strip $strip_y
     lappend pair_rows $row
-    set band_top [expr {$y_inn + 1.0}]
+    set band_top [expr {$y_gate_far + 1.0}]
     incr index
 }
 set nmos_right [expr {[lindex [dict get $row bbox] 2] + 1.5}]
@@ -107,29 +126,40 @@ foreach row $pair_rows {
     draw::tie p $x_left $strip_y [expr {$nmos_right - $strip}] [expr {$strip_y + $strip}]
 }
 
-# PMOS: mirror M3/M4 interdigitated as dummy A B B A dummy (A is M4, B is M3), then M6
+# The far gate strap of one row would otherwise face the far drain strap of
+# the next, which couples one half's gate to the other half's drain.
+foreach strip_y [list {*}[lmap row $pair_rows {dict get $row strip}] $band_top] {
+    draw::shield $x_left [expr {$nmos_right - $strip}] $strip_y [expr {$strip_y + $strip}]
+}
+
+# PMOS: mirror M3/M4 as dummy AA BB BB AA dummy (A is M4, B is M3), then M6.
+# Four 5 um fingers a side put avdd on the outer stripes of the active
+# fingers, so the dummies sit wholly on avdd and load neither drain.
 set pmos_y [expr {$nmos_top + 3.0}]
 set p_bottom [expr {$pmos_y + $strip + 3.5 * $pitch}]
-set mirror [draw::row xm sg13_hv_pmos 0 [expr {$p_bottom - 0.3}] 10 8 6]
+set mirror [draw::row xm sg13_hv_pmos 0 [expr {$p_bottom - 0.3}] 5 8 10]
 set m6_x [expr {[lindex [dict get $mirror bbox] 2] + 3.0}]
 set second [draw::row x6 sg13_hv_pmos $m6_x [lindex [dict get $mirror bbox] 1] 10 1 20]
 set p_o1 [expr {[dict get $mirror bottom] - $pitch}]
 set p_d2 [expr {[dict get $mirror bottom] - 2 * $pitch}]
 set p_out [expr {[dict get $mirror bottom] - 3 * $pitch}]
-set p_gate_d2 [expr {[dict get $mirror pad_top] + $pitch}]
-set p_gate_o1 [expr {[dict get $mirror pad_top] + 2 * $pitch}]
-foreach k {0 1 5 6} {
+set p_pad_top [expr {max([dict get $mirror pad_top], [dict get $second pad_top])}]
+set p_gate_d2 [expr {$p_pad_top + $pitch}]
+set p_gate_o1 [expr {$p_pad_top + 2 * $pitch}]
+foreach k {2 8} {
     draw::drop $mirror $k $p_o1
 }
-draw::drop $mirror 3 $p_d2
-foreach k {2 4} {
+foreach k {4 6} {
+    draw::drop $mirror $k $p_d2
+}
+foreach k {0 1 3 5 7 9 10} {
     draw::drop_to_tie $mirror $k [expr {$pmos_y + $strip}]
 }
-for {set k 1} {$k <= 4} {incr k} {
+for {set k 1} {$k <= 8} {incr k} {
     draw::rise $mirror $k $p_gate_d2
 }
 draw::tie_gate $mirror 0 left
-draw::tie_gate $mirror 5 right
+draw::tie_gate $mirror 9 right
 for {set k 0} {$k <= 20} {incr k} {
     if {$k % 2 == 0} {
         draw::drop_to_tie $second $k [expr {$pmos_y + $strip}]
@@ -184,7 +214,9 @@ set taps_d2 [list $p_d2 $p_gate_d2]
 set taps_inp {}
 set taps_inn {}
 foreach row $pair_rows {
-    lassign [dict get $row straps] y_tail y_o1 y_d2 y_inp y_inn
+    foreach net {tail o1 d2 inp inn} {
+        set y_$net [dict get $row straps $net]
+    }
     lappend taps_tail $y_tail
     lappend taps_o1 $y_o1
     lappend taps_d2 $y_d2
@@ -199,9 +231,9 @@ foreach row $pair_rows {
 }
 draw::strap $t_tail [expr {$x_tail - 0.6}] [expr {[lindex [dict get $tail stripes] 2] + 0.5}]
 draw::strap $t_vbn [expr {$x_vbn - 0.6}] [expr {[lindex [dict get $tail gates] 8] + 0.5}]
-draw::strap $p_o1 [expr {$x_o1 - 0.6}] [expr {[lindex [dict get $mirror stripes] end] + 0.5}]
-draw::strap $p_d2 [expr {$x_d2 - 0.6}] [expr {[lindex [dict get $mirror stripes] 3] + 0.5}]
-draw::strap $p_gate_d2 [expr {$x_d2 - 0.6}] [expr {[lindex [dict get $mirror gates] 4] + 0.5}]
+draw::strap $p_o1 [expr {$x_o1 - 0.6}] [expr {[lindex [dict get $mirror stripes] 8] + 0.5}]
+draw::strap $p_d2 [expr {$x_d2 - 0.6}] [expr {[lindex [dict get $mirror stripes] 6] + 0.5}]
+draw::strap $p_gate_d2 [expr {$x_d2 - 0.6}] [expr {[lindex [dict get $mirror gates] 8] + 0.5}]
 draw::strap $p_gate_o1 [expr {$x_o1 - 0.6}] [expr {[lindex [dict get $second gates] end] + 0.5}]
 set low [expr {$y - $strip}]
 draw::trunk $x_tail [expr {$t_tail - 0.6}] [expr {[lindex $taps_tail end] + 0.6}] $taps_tail
@@ -221,7 +253,7 @@ draw::stack 3 5 $x_out $y_plate 1.0
 draw::rect m5 $x_out [expr {$y_plate - 1.0}] [expr {$cap_left + 2.0}] [expr {$y_plate + 1.0}]
 
 # nulling resistor onto o1 and onto the top plates (z)
-set y_o1_row [lindex [dict get [lindex $pair_rows 0] straps] 1]
+set y_o1_row [dict get [lindex $pair_rows 0] straps o1]
 lassign $rz_top x1 y1
 draw::stack 2 3 $x1 $y1 0.2
 draw::rect m3 [expr {$x1 - 0.5}] $y1 [expr {$x1 + 0.5}] [expr {$y_o1_row + 0.6}]

@@ -11,10 +11,11 @@ set pitch 1.0
 set strip 0.6
 set x_left -1.5
 
-# trunk columns left of the rows
-set x_tail -4
-set x_inp -6
-set x_inn -8
+# Trunk columns left of the rows. The tail trunk sits between the two gate
+# trunks, and vbn leaves by the top edge, clear of both inputs.
+set x_inn -4
+set x_tail -6
+set x_inp -8
 set x_vbn -10
 set x_pref -12
 set low [expr {-$strip}]
@@ -71,24 +72,32 @@ set band_top [expr {$y_ma_gate + 1.0}]
 set ratio_top $band_top
 set nmos_right [expr {[lindex [dict get $diode bbox] 2] + 1.5}]
 
-# right trunks, then the capacitors and the load resistors
-set x_gref [expr {$nmos_right + 2.0}]
-set x_outp [expr {$nmos_right + 4.0}]
+# right trunks, gref between the outputs, then the capacitors and the load resistors
+set x_outp [expr {$nmos_right + 2.0}]
+set x_gref [expr {$nmos_right + 4.0}]
 set x_outn [expr {$nmos_right + 6.0}]
 
 # input pair rows, common centroid: A is XM1 (inp, outn), B is XM2 (inn, outp)
+# Below each row the tail strap sits between the two drain straps, and the
+# second row swaps which drain and which gate run nearest.
 set patterns {ABBA BAAB}
+set near_nets {B A}
 set pair_rows {}
 set index 0
-foreach pattern $patterns {
+foreach pattern $patterns near $near_nets {
     set strip_y $band_top
     set bottom [expr {$strip_y + $strip + 3.5 * $pitch}]
     set row [draw::row xp$index sg13_hv_nmos 0 [expr {$bottom - 0.3}] 10 2 10]
-    set y_tail_row [expr {[dict get $row bottom] - $pitch}]
-    set y_outn [expr {[dict get $row bottom] - 2 * $pitch}]
-    set y_outp [expr {[dict get $row bottom] - 3 * $pitch}]
-    set y_inp [expr {[dict get $row pad_top] + $pitch}]
-    set y_inn [expr {[dict get $row pad_top] + 2 * $pitch}]
+    set y_near [expr {[dict get $row bottom] - $pitch}]
+    set y_tail_row [expr {[dict get $row bottom] - 2 * $pitch}]
+    set y_far [expr {[dict get $row bottom] - 3 * $pitch}]
+    set y_gate_near [expr {[dict get $row pad_top] + $pitch}]
+    set y_gate_far [expr {[dict get $row pad_top] + 2 * $pitch}]
+    if {$near eq "A"} {
+        lassign [list $y_near $y_far $y_gate_near $y_gate_far] y_outn y_outp y_inp y_inn
+    } else {
+        lassign [list $y_far $y_near $y_gate_far $y_gate_near] y_outn y_outp y_inp y_inn
+    }
     foreach k {0 1 3 5 7 9 10} {
         draw::drop $row $k $y_tail_row
     }
@@ -109,20 +118,22 @@ foreach pattern $patterns {
     dict set row straps [list $y_tail_row $y_outn $y_outp $y_inp $y_inn]
     dict set row strip $strip_y
     lappend pair_rows $row
-    set band_top [expr {$y_inn + 1.0}]
+    set band_top [expr {$y_gate_far + 1.0}]
     incr index
 }
 
-# reference sink XM6 and the clamp XM4 XM5; straps below: pref, outn, outp
+# reference sink XM6 and the clamp XM4 XM5; straps below: outp, outn, pref.
+# pref runs lowest, beside the tie strip, and the gate straps take the
+# outputs in the other order, so that each output has one strap nearest.
 set small_strip $band_top
 set bottom [expr {$small_strip + $strip + 3.5 * $pitch}]
 set sink [draw::row x6 sg13_hv_nmos 0 [expr {$bottom - 0.3}] 4 2 1]
 set clamp_n [draw::row x4 sg13_hv_nmos 8 [expr {$bottom - 0.3}] 2 1 1]
 set x5 [expr {[lindex [dict get $clamp_n bbox] 2] + 3.0}]
 set clamp_p [draw::row x5 sg13_hv_nmos $x5 [expr {$bottom - 0.3}] 2 1 1]
-set s_pref [expr {[dict get $sink bottom] - $pitch}]
+set s_outp [expr {[dict get $sink bottom] - $pitch}]
 set s_outn [expr {[dict get $sink bottom] - 2 * $pitch}]
-set s_outp [expr {[dict get $sink bottom] - 3 * $pitch}]
+set s_pref [expr {[dict get $sink bottom] - 3 * $pitch}]
 set s_vbn [expr {[dict get $sink pad_top] + $pitch}]
 set s_gate_outn [expr {[dict get $clamp_n pad_top] + $pitch}]
 set s_gate_outp [expr {[dict get $clamp_n pad_top] + 2 * $pitch}]
@@ -144,6 +155,12 @@ draw::tie p [expr {$x_left - $strip}] 0 $x_left $nmos_top
 draw::tie p [expr {$nmos_right - $strip}] 0 $nmos_right $nmos_top
 foreach strip_y [list $ratio_top [dict get [lindex $pair_rows 1] strip] $small_strip] {
     draw::tie p $x_left $strip_y [expr {$nmos_right - $strip}] [expr {$strip_y + $strip}]
+}
+
+# The far gate strap of one pair row would otherwise face the far drain
+# strap of the next, which couples one half's gate to the other half's drain.
+foreach strip_y [list $ratio_top [dict get [lindex $pair_rows 1] strip] $small_strip] {
+    draw::shield $x_left [expr {$nmos_right - $strip}] $strip_y [expr {$strip_y + $strip}]
 }
 
 # PMOS mirror XM7 XM8 in one well ring; straps below: pref, gref
@@ -282,18 +299,22 @@ foreach net {tail pref gref} {
     set ys [lsort -real [dict get $taps $net]]
     draw::trunk [set x_$net] [expr {[lindex $ys 0] - 0.6}] [expr {[lindex $ys end] + 0.6}] $ys
 }
-foreach net {inp inn vbn outp outn} {
+foreach net {inp inn outp outn} {
     set ys [lsort -real [dict get $taps $net]]
     draw::trunk [set x_$net] $low [expr {[lindex $ys end] + 0.6}] $ys
 }
+set high [expr {$pmos_top + 1.5}]
+set ys [lsort -real [dict get $taps vbn]]
+draw::trunk $x_vbn [expr {[lindex $ys 0] - 0.6}] $high $ys
 
 # ports, in the schematic's order
 set index 1
-foreach net {inp inn outp outn vbn} {
+foreach net {inp inn outp outn} {
     set x [set x_$net]
     draw::pin $net $index metal3 [expr {$x - 0.5}] $low [expr {$x + 0.5}] [expr {$low + 1.0}]
     incr index
 }
+draw::pin vbn 5 metal3 [expr {$x_vbn - 0.5}] [expr {$high - 1.0}] [expr {$x_vbn + 0.5}] $high
 draw::pin avdd 6 metal1 [expr {$x_left - $strip}] [expr {$pmos_top - $strip}] [expr {$x_left + 2.0}] $pmos_top
 draw::pin avss 7 metal1 [expr {$x_left - $strip}] 0 [expr {$x_left + 2.0}] $strip
 

@@ -296,11 +296,11 @@ The op-amp and the auto-zero switches are drawn by Tcl scripts in layout/ that p
 Magic device generators and wire them, and `make layout` writes build/gds/opamp.gds and
 build/gds/azsw.gds. The input pair is two rows of 20 fingers with a dummy finger at each end.
 Each pair of fingers shares a drain, and the rows read ABBAABBAAB and the same reversed, so
-M1 and M2 have one centroid. The mirror is one row of dummy, M4, M3, M3, M4 and dummy. Every
-NMOS row has a substrate tie strip below it and the PMOS sit in one well ring, which keeps every N+ area within
-20 um of a tie (LU.b). Both cells pass DRC, LVS and extraction in their own sign-off
-configurations, where the op-amp alone gives 104.8 dB of DC gain at worst (ss_hot) and S_azx
-1.18 kOhm at worst (ss_hot), both extracted.
+M1 and M2 have one centroid. The mirror is one row of 5 um fingers that reads dummy, M4, M4,
+M3, M3, M3, M3, M4, M4 and dummy. Every NMOS row has a substrate tie strip below it and the PMOS
+sit in one well ring, which keeps every N+ area within 20 um of a tie (LU.b). Both cells pass
+DRC, LVS and extraction in their own sign-off configurations, where the op-amp alone gives
+104.8 dB of DC gain at worst (ss_hot) and S_azx 1.18 kOhm at worst (ss_hot), both extracted.
 
 The converter benches simulate the two extractions (capacitance only). When the two cells were
 first drawn, before the repairs of the first converter's review, signoff sim at tt gave the
@@ -399,6 +399,63 @@ A driver's cap stood too close to the next driver's via stack
    With the columns 26 um apart, the first two drivers' cmim came closer than the 1.64 um that
    TM1.b allows to the next driver's TopMetal1 pad, where that gate node climbs to its own top
    plate. The columns are now 32 um apart.
+
+The pair halves did not see the same wiring
+   Both cells drew every pair row with the same strap order, the tail strap nearest the row and
+   the drain straps below it, the gate straps above, and the op-amp's trunks read tail, o1, d2,
+   inn and inp from the rows outward. So o1 alone faced the tail strap, inn's trunk ran beside
+   d2's, and the preamp's outn alone faced its tail. The straps now put the tail between the two
+   drains, and the second row swaps which drain and which gate run nearest. The op-amp's trunks
+   read inn, d2, tail, o1 and inp, so each gate trunk runs beside its own drain and both drains
+   beside the tail, and the preamp's read inn, tail and inp with gref between outp and outn.
+
+The gate of one half faced the drain of the other across a tie strip
+   With the straps alternated, the far gate strap of the first row (inp) faced the far drain
+   strap of the second (d2) across the substrate strip between them, and inp to d2 read 4.2 fF
+   against 1.4 fF for inn to o1. A metal2 line on via1s along each tie strip of the pair rows
+   (draw::shield) now takes that field. It adds about 10 fF from each op-amp drain to avss, the
+   same on both. In the preamp the clamp's strap of outp faced the strip above the pair in the
+   same way, so the clamp straps now run outp, outn and pref from the row down and take the
+   outputs in the other order above the row.
+
+The op-amp's mirror dummies hung on o1
+   With the mirror read dummy, M4, M3, M3, M4 and dummy, the stripe that each dummy shares with
+   M4 is M4's drain, so the dummies had gate, drain and source on o1 and loaded o1 alone (53 fF
+   from avdd to o1 against 38 fF to d2). The mirror now has four 5 um fingers a side in the
+   order AA BB BB AA. The outer stripes of the active fingers are then avdd, so the dummies sit
+   wholly on avdd and LVS drops them.
+
+vbn ran beside the preamp's inn
+   The preamp's vbn trunk came up from the bottom edge in the column next to inn, 2.4 fF against
+   0.002 fF to inp. vbn now leaves the sink's gate upwards past the PMOS and has its port there,
+   and the extraction has no capacitor from vbn to either input. The preamp's cell bench no
+   longer prints that pair, because pair_asymmetry.tcl takes no pair with nothing on either side.
+
+The op-amp's extraction holds a floating net as well
+   It is the body of RZ, a node of its own in the same way as the rhigh loads above. Every net
+   that the merged netlists hold by 1e15 Ohm is such a resistor body (RZ, and RB, XR1, XR2 and
+   the two load dummies in the preamp). A body cannot be tied without shorting its resistor, so
+   the layout leaves them.
+
+The pair figures that the cell benches print, at tt on the extracted netlists, before the
+changes above (commit fb92e85) and after them (commit 42d039e), are the following, in fF. A is
+the inp half (o1, or outn in the preamp) and B the inn half (d2, or outp). The preamp's drain to
+tail before and its vbn figure after were read from the merged netlists with
+scripts/pair_asymmetry.tcl, because the bench printed the other pair at those commits.
+
+======================================  ===============  ===============
+Figure (A against B)                    Before           After
+======================================  ===============  ===============
+Op-amp gates inp, inn                   229.7 / 236.7    233.9 / 232.9
+Op-amp drains o1, d2                    144.4 / 117.1    136.6 / 144.2
+Op-amp gate to own drain                17.13 / 22.03    20.27 / 20.20
+Op-amp drain to tail                    22.89 / 3.92     24.13 / 23.66
+Preamp gates inp, inn                   39.47 / 41.84    40.12 / 39.92
+Preamp outputs outn, outp               54.27 / 56.69    55.99 / 54.36
+Preamp gate to own drain                3.06 / 4.10      3.25 / 3.25
+Preamp drain to tail                    5.87 / 1.53      6.27 / 6.27
+Preamp vbn to inp, inn                  0.002 / 2.41     0 / 0
+======================================  ===============  ===============
 
 Wired sheets and range flags
 ----------------------------

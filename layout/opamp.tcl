@@ -15,10 +15,9 @@ set cap_args {w 75 l 74.9 wmax 75 lmax 75}
 set pitch 1.0
 set strip 0.6
 
-# trunk columns left of the rows
-# Each gate trunk sits beside its own drain trunk, and both drains beside the
-# tail, so that the two halves see the same neighbours. vbn keeps a free
-# column off inp.
+# Trunk columns left of the rows. Each gate trunk sits beside its own drain
+# trunk, and both drains beside the tail, so that the two halves see the same
+# neighbours. vbn keeps a free column off inp.
 set x_inn -4
 set x_d2 -6
 set x_tail -8

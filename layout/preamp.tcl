@@ -12,7 +12,7 @@ set strip 0.6
 set x_left -1.5
 
 # Trunk columns left of the rows. The tail trunk sits between the two gate
-# trunks, and vbn leaves by the top edge, clear of both inputs.
+# trunks, and vbn leaves upwards past the PMOS, clear of both inputs.
 set x_inn -4
 set x_tail -6
 set x_inp -8

@@ -457,6 +457,24 @@ Preamp drain to tail                    5.87 / 1.53      6.27 / 6.27
 Preamp vbn to inp, inn                  0.002 / 2.41     0 / 0
 ======================================  ===============  ===============
 
+The converter benches on the two layouts, with signoff sim in the converter configuration on
+the same two commits (the op-amp, switches, preamp and mux extracted, the rest from schematics),
+moved by little.
+
+=======================================  ===============  ===============
+Figure                                   fb92e85          42d039e
+=======================================  ===============  ===============
+Op-amp gain, tt / ss_hot_bcs             105.61 / 104.74  105.63 / 104.75
+Integrator loop phase margin, tt         100.30 deg       100.45 deg
+Integrator loop phase margin, ss_hot_bcs 91.98 deg        92.14 deg
+Auto-zero loop phase margin, tt          62.03 deg        62.27 deg
+Auto-zero loop phase margin, ss_hot_bcs  61.52 deg        61.75 deg
+Preamp gain, tt                          28.164           28.164
+Residual offset, tt                      -0.0184 mV       -0.0194 mV
+=======================================  ===============  ===============
+
+On 42d039e the ten offset seeds at tt read -0.0218 to -0.0157 mV. They were not run on fb92e85.
+
 Wired sheets and range flags
 ----------------------------
 

@@ -150,8 +150,8 @@ C {iopin.sym} 2100 0 0 0 {name=p3 lab=out}
 C {iopin.sym} -500 340 2 0 {name=p4 lab=vbn}
 C {iopin.sym} -500 -380 2 0 {name=p5 lab=avdd}
 C {iopin.sym} -500 460 2 0 {name=p6 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 20 -280 0 1 {name=M3 l=8u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 -280 0 0 {name=M4 l=8u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -280 0 1 {name=M3 l=8u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -280 0 0 {name=M4 l=8u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 100 0 0 {name=M2 l=4u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 100 0 1 {name=M1 l=4u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 340 0 0 {name=MT1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -60,6 +60,17 @@ The strobe path still rippled the summing node
    summing node's mean in INT and in DE against its AZ level and its ripple in DE
    (n_int_uv, n_de_uv, n_de_pp_uv).
 
+Cint and CAZ could not be drawn as 100 um plates
+   MIM.g allows 5,625 um2 for one MIM, which the op-amp's Miller capacitor had already met, so
+   the four 100 um plates of Cint and the two of CAZ could not be drawn. Cint is now eight and
+   CAZ four 70.7 um cmim units (spice/cint.spice, spice/caz.spice), 60.07 pF and 30.04 pF at tt
+   by the noise and line decks. The kit's cmim model carries no bottom-plate capacitance, so
+   each cell adds an estimate until it is drawn: Metal5 over the substrate at 7.1 aF/um2 and its
+   fringe, about 45 fF a unit. Cint's bottom plate is on VINT, which the op-amp drives, and
+   CAZ's on N, which the loop holds in every phase, so that X, which holds the stored offset
+   through the conversion, carries none (CAZ was netlisted with its bottom plate on X before).
+   At tt the opamp and noise benches moved by under 0.3 deg and 0.03 uV.
+
 Op-amp and auto-zero switches
 -----------------------------
 
@@ -715,6 +726,26 @@ The model bench waited on its first run
    only the shell and left its ngspice running; the bench now ends each shell's child first
    (tried on a shell running a 30-second sleep, which was gone afterwards).
 
+The model bench split and the 1024-count gain
+   The model bench ran the three transistor conversions and the ramp in one command, so INL,
+   and the planted Cff fault that must fail it, reran three conversions at each corner. The
+   bench is now two: model (`scripts/model_bench.tcl ramp`) derives the parameters and runs the
+   ramp, and agree (`scripts/model_bench.tcl agree`) derives them the same way and runs the
+   conversions beside the model. At tt the model bench took 170 s of one core and agree 452 s
+   (three conversions at about 110 s and the block decks), and the Cff fault now reruns only
+   the model bench, about a fifth of what it reran before.
+
+   In the 1024-count mode the transfer near code 900 sat about 0.2 count lower than near code
+   500 in the transistor runs outside CI. The model shows the same slope (`make fullscale
+   FULLSCALE_CORNERS=tt FULLSCALE_VSIG=0.5003,0.9003`, model part: 500.3 mV reads 500 with its
+   crossing at -0.21 count, 900.3 mV reads 900 at -0.37 count). The term is the input path. In
+   INT the ISFET's 10 kOhm and S_IN's on-resistance stand in series with Rint, against 1 kOhm
+   and S_REF in DE, so INT's current is about 0.04 % smaller for the same voltage, which the
+   model already carries through its source and mux resistances. An integrator-alone deck with
+   ideal U timing (1024 us of VIN, then VREFN until VINT returns) gave a further -0.012 % of
+   gain, the same with an ideal ten-segment line in place of the rhigh line, so not the rhigh
+   voltage coefficient, and -0.009 % with a single-pole transconductor for the op-amp.
+
 Sign-off run time
 -----------------
 
@@ -798,3 +829,19 @@ The 32-clock auto-zero saved less run time than its share of the stop time
    suggests. The offset deck gained more, because it now stops half a clock into the second
    conversion's DE (196.3 us against 270 us): 53 s against 96 s at tt and 54 s against 100 s at
    ss_cold, with other simulations on the machine.
+
+The trip deck's walk could not be shortened
+   The trip deck walks VINT up through VINT0 at 8 uV per strobe at tt from about 0.4 mV below,
+   about 50 strobes. A version that brought VINT most of the way back without strobes and then
+   walked from 0.23 mV below at the slowest corner took just as long (t_trip 67.5 us against
+   about 65 us at tt), because the integration rate scales with RC: a walk that starts below
+   -0.2 mV at ss_cold starts at -0.38 mV at tt. The deck runs in about 26 s of one core at tt, so
+   it was left as it was.
+
+Looser step control was tried again on the present converter
+   With reltol 1e-3 a 64-count conversion runs about 1.6 times faster, but on the present
+   converter 6 of 20 conversions (five corners, vsig 0.05 to 0.75 V) stopped on "timestep too
+   small", four on the outer diode of the Cff well's kit junction, one on node vcm and one with
+   no element named; with rshunt 1e15 added, the ss_cold conversion of 0.75 V stopped at
+   146.3 us, where reltol 1e-3 alone had run through. The conversion decks keep reltol 1e-4.
+

@@ -86,16 +86,20 @@ derives at each corner from its own block decks; see the UMBIC design notes, sec
 
 ## Use
 
-    make sim          # one 64-count conversion at typical; prints the code and the ideal
+    make sim          # one 64-count conversion at typical (VSIG=0.5); its last line gives the
+                      # input, the code, the ideal code and the crossing
     make test         # everything CI runs: netlists, layouts, rule script and its cases,
                       # controller tests, the known answers of the model's parameters, the
-                      # finger merge and the offset bench, signoff run
+                      # finger merge, the pair asymmetry and the offset bench, signoff run
     make crossings    # each block's shortest bench at the crossings of the ranges (outside CI)
-    make fullscale    # 1024-count conversions at 0.9 and 1.0 V at ss_hot_bcs (outside CI)
-    make mismatch     # 100 fixed seeds of the offset and the trip level at tt (outside CI)
+    make fullscale    # 1024-count conversions at 0.9 and 1.0 V at tt and ss_hot_bcs, on
+                      # transistors and on the model (outside CI)
+    make mismatch     # 100 fixed seeds of the offset and the trip level at tt and ss_hot_bcs
+                      # (outside CI)
     make plots        # the datasheet's curves, from a sign-off run and the mismatch run
     make test-model   # known answers of the model's parameter extraction
     make test-merge   # known answers of the finger merge of the drawn cells' extraction
+    make test-asym    # known answers of the pair capacitance asymmetry of the drawn cells
     make logic-bench  # the controller around the model, self-checking, in Icarus
     make offset-convergence   # the offset figure at ten times tighter tolerances (outside CI)
     make plots-layout # the layout pictures in doc/
@@ -116,7 +120,7 @@ sweeps outside CI and what they printed are recorded in doc/sweeps.rst.
 | KLayout's Python module ($PYTHON_EXE) | the project's rule script, the nSD layer that Magic leaves off rhigh, layout plots |
 | Icarus Verilog (iverilog, vvp, ivlng for d_cosim) | the controller and its tests, the model and the logic bench |
 | matplotlib, from PyPI into build/plotenv | the datasheet's curves (`make plots` only, outside CI) |
-| tclsh | the offset bench's known-answer check, the model bench, the finger merge of the drawn cells' extraction (scripts/merge_fingers.tcl) |
+| tclsh | the offset bench's known-answer check, the model benches, the finger merge of the drawn cells' extraction (scripts/merge_fingers.tcl), the pair asymmetry of the drawn cells' extraction (scripts/pair_asymmetry.tcl) |
 | signoff | the project's sign-off: it runs the benches at the specification's corners, judges every row, and runs DRC, LVS and extraction of the drawn cells |
 | Netgen | the leaf sheets' netlists against an earlier revision's, with the kit's setup |
 | Yosys, OpenROAD and the ORFS flow in $FLOW_HOME | the controller through the stock flow on sg13g2_stdcell (`make flow`) |
@@ -153,12 +157,12 @@ before, so the ISFET output sees no load and no reference is disturbed.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: opamp, azsw, inmux, preamp, latch, lvlup, lvldn, bias, delay, dvdd_sense |
-| spice/ | levels above the leaves: rint, cff, integrator, comparator, ctrl, umbic |
-| layout/ | Magic Tcl scripts of the drawn cells (opamp, azsw, preamp, inmux) and their helpers |
+| spice/ | passives and levels above the leaves: rint, cff, cint, caz, integrator, comparator, ctrl, umbic |
+| layout/ | Magic Tcl scripts of the drawn cells (opamp, azsw, preamp, inmux, latch) and their helpers |
 | rtl/ | umbic_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks for every row |
 | tests/ | the controller's Icarus tests, the rule script's tests, the offset check and the planted faults; tests/cases holds inputs we wrote |
-| scripts/ | the rule script for LU.b and the wide-line spacing |
+| scripts/ | the rule script for LU.b and the wide-line spacing, the model benches, the finger merge and the pair asymmetry |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configurations for the sweeps outside CI |
 | doc/ | design review, design notes, sweep results and layout pictures |

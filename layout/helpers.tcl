@@ -175,3 +175,16 @@ proc draw::shield {x1 x2 y1 y2 {step 5.0}} {
         draw::via via1 [expr {$x1 + 0.3 + $k * $step}] $y
     }
 }
+
+# Place an rhigh with its EXTBlock hint and return its box and terminal points. Magic writes no
+# nSD for it, and layout/rhigh_nsd.py adds that to the GDS afterwards.
+proc draw::resistor {inst x y w l} {
+    box 0 0 0 0
+    magic::gencell sg13g2::rhigh $inst w $w l $l bar 0 guard 0
+    select cell $inst
+    move to [draw::grid $x]um [draw::grid $y]um
+    set bbox [box values]
+    select clear
+    draw::extblock $inst $w $l
+    return [dict create bbox $bbox top [draw::label_at $inst R1] bottom [draw::label_at $inst R2]]
+}

@@ -12,19 +12,6 @@ set x_left -1.5
 set low [expr {-$strip}]
 set block_width 32.0
 
-# Each rhigh is drawn as four 16.5 um bars in series, so that it fits beside the cap.
-# Magic writes no nSD for it, and layout/rhigh_nsd.py adds that to the GDS afterwards.
-proc place_resistor {inst x y w l} {
-    box 0 0 0 0
-    magic::gencell sg13g2::rhigh $inst w $w l $l bar 0 guard 0
-    select cell $inst
-    move to [draw::grid $x]um [draw::grid $y]um
-    set bbox [box values]
-    select clear
-    draw::extblock $inst $w $l
-    return [dict create bbox $bbox top [draw::label_at $inst R1] bottom [draw::label_at $inst R2]]
-}
-
 #   key source phase complement, and the two other gates in the order of the schematic
 set blocks {
     in  vin   s_in  s_in_b  {ref cm}
@@ -189,15 +176,16 @@ draw::tie n [expr {$x_left - $strip}] $pmos_y $x_left $pmos_top
 draw::tie n [expr {$right_edge - $strip}] $pmos_y $right_edge $pmos_top
 draw::rect nwell [expr {$x_left - $strip - 0.7}] [expr {$pmos_y - 0.7}] [expr {$right_edge + 0.7}] [expr {$pmos_top + 0.7}]
 
-# Each driver's rhigh and cap above the well, right of its gate node's trunk. The bars run
-# stack top, up, down, up, down to the gate node, so both ends sit at the bottom.
+# Each driver's rhigh and cap above the well, right of its gate node's trunk. The rhigh is four
+# 16.5 um bars in series, so that it fits beside the cap, and the bars run stack top, up, down,
+# up, down to the gate node, so both ends sit at the bottom.
 set r_y [expr {$pmos_top + 3.0}]
 set r_top -1e9
 foreach {key source phase complement others} $blocks {
     set x_g [dict get $rows $key x_g]
     set bars {}
     foreach bar {0 1 2 3} {
-        lappend bars [place_resistor xr${bar}_$key [expr {$x_g + 2.5 + 2.5 * $bar}] $r_y 0.5 16.5]
+        lappend bars [draw::resistor xr${bar}_$key [expr {$x_g + 2.5 + 2.5 * $bar}] $r_y 0.5 16.5]
     }
     set r_top [expr {max($r_top, [lindex [dict get [lindex $bars 0] bbox] 3])}]
     foreach {from to end} {0 1 top 1 2 bottom 2 3 top} {

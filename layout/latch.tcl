@@ -153,19 +153,6 @@ proc place_band {kind y_strip x_start devices {below {}} {above {}}} {
     return [dict create top [expr {$pad_top + [llength $above] * $pitch + 1.0}] right $right]
 }
 
-# Place an rhigh with its EXTBlock hint and return its box and terminal
-# points. Magic writes no nSD for it, and layout/rhigh_nsd.py adds that to
-# the GDS afterwards.
-proc place_resistor {inst x y w l} {
-    box 0 0 0 0
-    magic::gencell sg13g2::rhigh $inst w $w l $l bar 0 guard 0
-    select cell $inst
-    move to [draw::grid $x]um [draw::grid $y]um
-    set bbox [box values]
-    select clear
-    draw::extblock $inst $w $l
-    return [dict create bbox $bbox top [draw::label_at $inst R1] bottom [draw::label_at $inst R2]]
-}
 
 # Stripe and gate nets of one row of a pair, two fingers a letter with a shared drain and a dummy
 # at each end. The rows read ABBA and BAAB, so that the pair has one centroid.
@@ -309,7 +296,7 @@ set x_res [expr {$nmos_right + 4.0}]
 set y_res 2.5
 set loads {}
 foreach name {xrd0 xr1 xr2 xrd1} column {0 1 2 3} {
-    dict set loads $name [place_resistor $name [expr {$x_res + 3.0 * $column}] $y_res 1 60]
+    dict set loads $name [draw::resistor $name [expr {$x_res + 3.0 * $column}] $y_res 1 60]
 }
 set res_left [expr {$x_res - 2.0}]
 set res_right [expr {$x_res + 9.0 + 1.0 + 2.0}]

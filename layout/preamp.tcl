@@ -20,19 +20,6 @@ set x_vbn -10
 set x_pref -12
 set low [expr {-$strip}]
 
-# Place an rhigh with its EXTBlock hint and return its box and terminal
-# points. Magic writes no nSD for it, and layout/rhigh_nsd.py adds that to
-# the GDS afterwards.
-proc place_resistor {inst x y w l} {
-    box 0 0 0 0
-    magic::gencell sg13g2::rhigh $inst w $w l $l bar 0 guard 0
-    select cell $inst
-    move to [draw::grid $x]um [draw::grid $y]um
-    set bbox [box values]
-    select clear
-    draw::extblock $inst $w $l
-    return [dict create bbox $bbox top [draw::label_at $inst R1] bottom [draw::label_at $inst R2]]
-}
 
 # Ratio cell: tail MT (XM3, 16 fingers and a dummy at each end), RB and the
 # diode MA (XM9) side by side. Straps below: tail, sdeg, gref.
@@ -56,7 +43,7 @@ draw::tie_gate $tail 0 left
 draw::tie_gate $tail 17 right
 
 set x_rb [expr {[lindex [dict get $tail bbox] 2] + 2.0}]
-set rb [place_resistor xrb $x_rb [expr {[dict get $tail bottom] + 1.0}] 1 5.2]
+set rb [draw::resistor xrb $x_rb [expr {[dict get $tail bottom] + 1.0}] 1 5.2]
 lassign [dict get $rb bottom] x_rb_mid y_rb_bottom
 lassign [dict get $rb top] - y_rb_top
 draw::rect m2 [expr {$x_rb_mid - 0.25}] [expr {$y_sdeg - 0.25}] [expr {$x_rb_mid + 0.25}] [expr {$y_rb_bottom + 0.2}]
@@ -217,7 +204,7 @@ set x_res [expr {$cap_right + 5.0}]
 set y_res 2.5
 set loads {}
 foreach name {xrd0 xr1 xr2 xrd1} column {0 1 2 3} {
-    dict set loads $name [place_resistor $name [expr {$x_res + 3.0 * $column}] $y_res 1 165]
+    dict set loads $name [draw::resistor $name [expr {$x_res + 3.0 * $column}] $y_res 1 165]
 }
 set res_left [expr {$x_res - 2.0}]
 set res_right [expr {$x_res + 9.0 + 1.0 + 2.0}]

@@ -19,6 +19,10 @@ rfb x out 100meg
 xoa cm x out vbo avdd 0 opamp
 xpre out cm preout preoutb vbn avdd 0 preamp
 
+* The op-amp's DC solution can settle with its output at the upper rail (seen at ss_cold with its
+* bias through the filtered vbo branch), so the sweep starts from the working point.
+.nodeset v(out)={vcm} v(x)={vcm}
+
 .option method=gear reltol=1e-6 abstol=1e-14 vntol=1e-9
 .control
 dc vdrive 0 2 2m

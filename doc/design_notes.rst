@@ -47,6 +47,14 @@ The strobe delay kicked the shared bias line
    kicked the line at every strobe. A 1 MOhm and 1 pF filter now feeds that gate, and the same
    tt conversion gave 0.15 count, with X 0.09 mV lower in DE, the op-amp's own lag.
 
+The floor deck found the op-amp at its upper rail at ss_cold
+   With the op-amp biased from the filtered vbo branch, the model benches' floor deck (a DC
+   sweep of the op-amp as an inverting amplifier through 100 MOhm) settled at ss_cold with the
+   output at 2.997 V, 1.497 V above VCM, and the bench stopped, so model_agree and inl had no
+   figure there in the clean-clone CI run and the planted Cff fault could not be judged. The deck
+   now sets the working point as a nodeset (output and summing node at VCM), and the same sweep
+   at ss_cold, ss_hot, ss_hot_bcs and ff_cold reaches the floor from VCM (INL 0.13 to 0.21 LSB).
+
 The strobe path still rippled the summing node
    With the delay cell's sink behind its own filter, the summing node N still moved by about
    350 uV peak to peak at every DE strobe at tt (vsig 0.5 V), and VINT with it, while vbn

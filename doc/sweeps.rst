@@ -126,8 +126,9 @@ Earlier attempts, none of which finished:
 Mismatch, 100 seeds
 -------------------
 
-`make mismatch` runs the offset and trip benches at tt over fixed seeds 1 to 100. CI keeps its
-own samples (10 for the offset, 30 for the trip level).
+`make mismatch` runs the offset and trip benches at tt and ss_hot_bcs over fixed seeds 1 to 100.
+CI keeps its own samples (10 for the offset and 30 for the trip level at tt, and 10 for the trip
+level at ss_hot_bcs).
 
 Residual offset (offset bench, vos_mv, row offset_mc): all 100 seeds finished on commit 96010f2,
 whose offset bench runs at reltol 1e-4, with eight seeds at a time (`signoff sim
@@ -162,7 +163,26 @@ Every seed is within the 0.2 mV limit; the worst is seed 15, the same seed that 
 CI's thirty. The table was made by `tclsh scripts/sweep_table.tcl samples values.csv
 comp_trip_mc` on that run's values.
 
-doc/offset_hist.png and doc/trip_hist.png are these samples, drawn by doc/plots.py from each
+With the larger latch pair, the latch and the mux drawn and the hand-overs at one edge, the trip
+level ran again over seeds 1 to 100 at tt and at ss_hot_bcs, where the preamp's gain is lowest
+(`make mismatch MISMATCH_BENCHES=trip MISMATCH_JOBS=2`, on the tree of commit d5b4241 with the
+op-amp, the switches, the preamp, the mux and the latch extracted, beside other runs):
+
+==========  ====  =======  =======  ========  =======  ======  =====================
+corner      unit  samples  least    greatest  mean     sd      mean - 3 sd, + 3 sd
+==========  ====  =======  =======  ========  =======  ======  =====================
+tt          mV    100      -0.1204  0.1273    -0.0118  0.0414  -0.136, +0.112
+ss_hot_bcs  mV    100      -0.1796  0.1982    -0.0097  0.0630  -0.199, +0.179
+==========  ====  =======  =======  ========  =======  ======  =====================
+
+Every seed is within the 0.2 mV limit at both corners, and so is three standard deviations about
+the mean, which the row comp_trip_mc_bcs holds over CI's ten seeds. At ss_hot_bcs the margin is
+thin: the worst seed reads 0.198 mV and the lower 3-sigma bound -0.199 mV. The sd there fell from
+0.079 mV (seeds 70001 to 70010, before the latch grew) to 0.063 mV; the pre-latch pair is now the
+largest share of what is left (UMBIC design notes, section Comparator). The offset half of `make
+mismatch` was not run on this tree.
+
+doc/offset_hist.png and doc/trip_hist.png are the earlier samples, drawn by doc/plots.py from each
 run's values.csv (`make plots`; the offset histogram was redrawn alone, with the command of that
 target, from the 100-seed run above).
 

@@ -36,53 +36,59 @@ cancels Rint's own lag, is made of the same poly-over-field capacitance as the l
 line over every corner. The strobe reaches the latch about 0.34 us after the clock's falling edge,
 which cancels the op-amp's and the preamp's lag and centres the transfer on k - 0.5.
 
+Each mux hand-over happens at one rising edge of CLK. The gate that opens follows its phase at
+once, and the gate that closes waits in its driver until the other two are sensed open and then
+one RC delay longer (25 to 58 ns over the corners), so U floats only that long and two switches
+are never closed together. The op-amp takes its bias from its own filtered branch of the bias
+cell, so the strobe path's kicks on the shared bias line do not reach the summing node.
+
 ## Results
 
 The datasheet (doc/datasheet.rst) holds every figure with its limit, worst corner and source, and
-the area, supply current, noise estimate, linearity and plots. The main figures, from the
-clean-clone CI run of commit d6fbe8c (`signoff run`, with the op-amp, the auto-zero switches and
-the preamp extracted, capacitance only, their parallel fingers merged into one device each, and
-the other cells from their schematics), and beside them the same benches at tt with every cell
-from its schematic (`signoff sim signoff/umbic.toml BENCH --corner tt --schematic` on the tree of
-commit 3d6e47e, whose offset bench still ran at reltol 1e-5; at tt the extracted offset moved by
-0.5 uV with that change):
+the area, supply current, noise estimate, linearity and plots. The main figures below come from the
+clean-clone CI run of commit 7255d7e (`signoff run`). Five cells enter every converter bench as
+their extracted layouts (capacitance only, parallel fingers merged into one device each): the
+op-amp, the auto-zero switches, the preamp, the input mux and the latch. The level shifters, the
+bias cell, the delay cell, the DVDD sense and the passives enter as schematics with estimated
+wire loads.
 
-| Figure | Limit | tt, extracted | Worst of five corners, extracted | tt, schematic | Bench |
-|---|---|---|---|---|---|
-| Residual offset | within 2 mV | -0.200 mV | -0.200 mV (tt) | -0.145 mV | offset |
-| Residual offset, 10 seeds | within 2 mV | -0.201 to -0.197 mV | (tt only) | not run | offset |
-| Op-amp DC gain | at least 72 dB | 105.6 dB | 104.7 dB (ss_hot) | 105.6 dB | opamp |
-| Integrator loop phase margin | at least 55 deg | 100.5 deg | 92.2 deg (ss_hot_bcs) | 101.5 deg | opamp |
-| Auto-zero loop phase margin | at least 45 deg | 62.0 deg | 57.6 deg (ff_cold) | 62.7 deg | opamp |
-| Comparator decision, 1 mV | at most 100 ns | 1.52 ns | 2.36 ns (ss_hot) | 1.52 ns | comp |
-| Comparator trip minus VINT0 (project) | within 0.2 mV | -0.009 mV | -0.012 mV (ss_cold) | +0.013 mV | trip |
-| Trip, 30 seeds (project) | within 0.2 mV | -0.065 to 0.087 mV | (tt only) | not run | trip |
-| Noise, estimate | at most 50 uV rms | 18.7 uV | 20.7 uV (ss_hot) | 18.7 uV | noise |
-| Code error, 64 counts | at most 1 (tt), 2 | 0.375 | 0.375 (tt) | not run | adc64 |
-| Transfer centring (project) | within 0.3 count | 0.130 | 0.220 (ss_hot_bcs) | not run | adc64 |
-| AVDD current | at most 450 uA | 142.7 uA | (tt only) | not run | adc64 |
-| Model against transistors | at most 1 count | 0 | 0 (all) | not run | model |
-| INL, 1024 counts, model | at most 1 LSB | 0.181 LSB | 0.235 LSB (ss_cold) | not run | model |
-| Preamp gain (project) | 20 to 35 | 28.2 | 21.2 (ss_hot_bcs) | 28.2 | preamp |
-| Logic bench failures | 0 | 0 | (digital) | - | logic |
-| Flow: violations, setup, hold | 0, at least 0, at least 0 | 0, 299.08 ns, 0.16 ns | (slow and fast libraries) | - | flow |
+| Figure | Limit | tt | Worst of five corners | Bench |
+|---|---|---|---|---|
+| Residual offset | within 2 mV | -0.022 mV | -0.038 mV (ss_cold) | offset |
+| Residual offset, 10 seeds | within 2 mV | -0.027 to -0.021 mV | (tt only) | offset |
+| Zero error of the whole conversion (project) | within 0.5 mV | 0.120 mV | 0.173 mV (ss_hot_bcs) | offset |
+| Op-amp DC gain | at least 72 dB | 105.6 dB | 104.8 dB (ss_hot) | opamp |
+| Integrator loop phase margin | at least 55 deg | 100.4 deg | 92.1 deg (ss_hot_bcs) | opamp |
+| Auto-zero loop phase margin | at least 45 deg | 62.3 deg | 57.9 deg (ff_cold) | opamp |
+| Comparator decision, 1 mV | at most 100 ns | 2.77 ns | 4.18 ns (ss_hot_bcs) | comp |
+| Comparator trip minus VINT0 (project) | within 0.2 mV | -0.008 mV | -0.011 mV (ss_cold) | trip |
+| Trip, 30 seeds (project) | within 0.2 mV | -0.064 to 0.127 mV | (tt only) | trip |
+| Trip, 3 sigma over 10 seeds (project) | within 0.2 mV | (ss_hot_bcs only) | -0.217 to 0.274 mV, not met | trip |
+| Noise, estimate | at most 50 uV rms | 18.7 uV | 20.7 uV (ss_hot) | noise |
+| Code error, 64 counts | at most 1 (tt), 2 | 0.375 | 0.375 (every corner) | adc64 |
+| Transfer centring (project) | within 0.3 count | 0.066 | 0.151 (ss_cold) | adc64 |
+| AVDD current | at most 450 uA | 144.6 uA | (tt only) | adc64 |
+| Model against transistors | at most 1 count | 0 | 0 (every corner) | agree |
+| INL, 1024 counts, model | at most 1 LSB | 0.181 LSB | 0.208 LSB (ss_cold) | model |
+| Preamp gain (project) | 20 to 35 | 28.2 | 21.2 (ss_hot_bcs) | preamp |
+| Current out of VIN without DVDD (project) | at most 10 nA | 0.016 nA | 0.020 nA (ff_cold) | pwrup |
+| Mux break-before-make (project, mux alone) | at least 20 ns | 40.8 ns | 25.6 ns (ss_hot_bcs) | inmux_cell |
+| Latch decision, 1 mV at its plates (project, latch alone) | at most 100 ns | 3.43 ns | 5.13 ns (ss_hot_bcs) | latch_cell |
+| Logic bench failures | 0 | 0 | (digital) | logic |
+| Flow: violations, setup, hold | 0, at least 0, at least 0 | 0, 299.08 ns, 0.17 ns | (slow and fast libraries) | flow |
 
-"not run" marks a bench that was not run with every cell from its schematic: the converter
-benches take 10 to 40 minutes each, and the schematic runs were limited to the blocks that are
-drawn. Rows marked project are the project's own, added where a review found a case that no row
-of the specification covered.
-
-That CI run printed SIGNOFF PASS for all four configurations (azsw, opamp, preamp and umbic) and
-took 64 min 50 s on eight cores, with the two full-scale conversions of `make fullscale` running
-beside it. Its pending list held fullscale-1024, since recorded (UMBIC sweeps, section Near full
-scale), timestep-cause and ci-time. The run of commit a986742, which changed only documents and
-the pending list, took 52 min 56 s alone on the machine, and that of commit 767eee7, which also
-changed only comments and documents, 48 min 32 s, both with the same verdicts and figures.
+Rows marked project are the project's own, added where a review found a case that no row of the
+specification covered. Every row of the specification is met. The project's 3-sigma trip row at
+ss_hot_bcs is not: over CI's ten seeds the spread reads -0.217 to +0.274 mV, while the same bench
+over seeds 1 to 100 gives an sd of 0.063 mV, -0.199 to +0.179 mV at three sigma, with every seed
+within 0.2 mV (UMBIC sweeps, section Mismatch, 100 seeds). It stands in signoff/pending, so the
+converter's configuration prints SIGNOFF OPEN, and the five drawn cells' configurations print
+SIGNOFF PASS. RUN_LINE
 
 The noise estimate covers the integrator in the INT phase, weighted by the
 1.024 ms window from 10 Hz up, with kT/C of the 30 pF auto-zero capacitor in quadrature. INL and
-the model's agreement come from the real-number model in model/, whose parameters the model bench
-derives at each corner from its own block decks; see the UMBIC design notes, section Model.
+the model's agreement come from the real-number model in model/, whose parameters the model
+benches derive at each corner from their own block decks; see the UMBIC design notes, section Model.
 
 ## Use
 

@@ -745,8 +745,9 @@ The model bench split and the 1024-count gain
 
    In the 1024-count mode the transfer near code 900 sat about 0.2 count lower than near code
    500 in the transistor runs outside CI. The model shows the same slope (`make fullscale
-   FULLSCALE_CORNERS=tt FULLSCALE_VSIG=0.5003,0.9003`, model part: 500.3 mV reads 500 with its
-   crossing at -0.21 count, 900.3 mV reads 900 at -0.37 count). The term is the input path. In
+   FULLSCALE_CORNERS=tt FULLSCALE_VSIG=0.5003,0.9003`): 500.3 mV reads 500 on both, with the
+   crossing at -0.158 count on the model and -0.170 on the transistors, and 900.3 mV reads 900 at
+   -0.330 and -0.345 count (UMBIC sweeps, section Near full scale). The term is the input path. In
    INT the ISFET's 10 kOhm and S_IN's on-resistance stand in series with Rint, against 1 kOhm
    and S_REF in DE, so INT's current is about 0.04 % smaller for the same voltage, which the
    model already carries through its source and mux resistances. An integrator-alone deck with

@@ -348,8 +348,9 @@ figures hid and what the next steps need.
        code 500, a gain error of about 0.05 % that no row sees.
      - The term is the input path: the ISFET's 10 kOhm source and S_IN's on-resistance sit in
        series with Rint in INT, against 1 kOhm and S_REF in DE, which is about -0.04 % of gain.
-       The model already carries both paths and shows the same slope (500.3 mV reads 500 with
-       its crossing at -0.21 count, 900.3 mV reads 900 at -0.37 count, tt). The integrator
+       The model already carries both paths and shows the same slope (at tt 500.3 mV reads 500
+       with its crossing at -0.158 count on the model and -0.170 on the transistors, 900.3 mV
+       reads 900 at -0.330 and -0.345 count). The integrator
        alone, timed ideally, adds about -0.01 % with an ideal line and with a single-pole op-amp
        alike.
      - `make fullscale`, which prints the model's code beside the transistors' at tt and

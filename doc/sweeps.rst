@@ -106,7 +106,27 @@ conversions at this corner cross 0.16 to 0.22 count behind it (row xfer). Near f
 1024-count mode the transfer therefore sits about 0.6 count lower than in the 64-count mode at
 this corner, a gain difference of about 0.06 %. An end-point INL takes it out. The model does not
 show it, because its parameters come from block decks and it is checked against the transistors
-only in the 64-count mode. Its cause was not traced.
+only in the 64-count mode. Its cause was not traced then.
+
+The target now converts at tt and ss_hot_bcs, on transistors and on the model with the corner's
+parameters beside them (`make fullscale`; its inputs and corners can be narrowed with
+FULLSCALE_VSIG and FULLSCALE_CORNERS). On the tree of commit d5b4241, with the five drawn cells
+extracted, the hand-overs at one edge and the mux's close delay in the model, it ran at tt near
+codes 500 and 900 (`make fullscale FULLSCALE_CORNERS=tt FULLSCALE_VSIG=0.5003,0.9003`, beside
+other runs):
+
+=========  ==========  ========  =================  ==========  =================
+vsig       Transistor  Crossing  Lowest VINT        Model       Model's crossing
+=========  ==========  ========  =================  ==========  =================
+0.5003 V   500         -0.170    1.310 V            500         -0.158
+0.9003 V   900         -0.345    1.037 V            900         -0.330
+=========  ==========  ========  =================  ==========  =================
+
+The model reads the transistors' codes, and it shows the transfer's fall from code 500 to code 900
+(0.17 count against the transistors' 0.18), and its crossings sit within 0.015 count of theirs,
+which comes from the input path: the ISFET's 10 kOhm and S_IN's on-resistance in series with Rint
+in INT, against 1 kOhm and S_REF's in DE, about 0.04 % of gain (UMBIC design notes, section
+Model). The run at ss_hot_bcs was not made on this tree.
 
 Earlier attempts, none of which finished:
 

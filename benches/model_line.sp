@@ -1,6 +1,6 @@
-UMBIC model parameters of the integrator's passives and the input mux
-* Rint, its own lag and the Cff branch from a DE-sized step of U into a held summing node, Cint from
-* a current ramp, and the mux's on-resistance at each of its three inputs.
+UMBIC model parameters of the integrator's passives
+* Rint, its own lag and the Cff branch from a DE-sized step of U into a held summing node, and Cint
+* from a current ramp. The mux's on-resistance comes from its own deck, benches/model_rmux.sp.
 
 .include $ROOT/spice/rint.spice
 .include $ROOT/spice/cff.spice
@@ -25,19 +25,6 @@ vline nline vg 0
 xcint ci 0 0 cint
 icharge 0 ci pwl(0 0 50u 0 50.001u 100n)
 rhold ci vg 1e15
-
-* the mux with one switch closed in each copy, 100 nA through it into U
-vavdd avdd 0 {vdd}
-vlow low 0 0
-vhigh high 0 {vdd}
-vinput input 0 {vcm+0.5}
-vref ref 0 {vrefn}
-xmuxin input ref vg uin high low low high low high avdd 0 inmux
-xmuxref input ref vg uref low high high low low high avdd 0 inmux
-xmuxcm input ref vg ucm low high low high high low avdd 0 inmux
-iin uin 0 100n
-iref uref 0 100n
-icm ucm 0 100n
 
 .option method=gear reltol=1e-5 abstol=1e-16
 .control
@@ -71,22 +58,11 @@ meas tran cint_v1 find v(ci) at=52u
 meas tran cint_v2 find v(ci) at=58u
 let cint_dv = cint_v2 - cint_v1
 
-* mux drops at 100 nA
-meas tran uin_v find v(uin) at=1u
-meas tran uref_v find v(uref) at=1u
-meas tran ucm_v find v(ucm) at=1u
-let drop_in = v(input)[0] - uin_v
-let drop_ref = v(ref)[0] - uref_v
-let drop_cm = v(vg)[0] - ucm_v
-
 echo "ustep_v = $&ustep"
 echo "istep_a = $&istep"
 echo "late_q_c = $&late_q"
 echo "branch_q_c = $&branch_q"
 echo "branch_moment_cs = $&branch_moment"
 echo "cint_dv_v = $&cint_dv"
-echo "mux_drop_in_v = $&drop_in"
-echo "mux_drop_ref_v = $&drop_ref"
-echo "mux_drop_cm_v = $&drop_cm"
 .endc
 .end

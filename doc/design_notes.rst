@@ -55,6 +55,16 @@ The floor deck found the op-amp at its upper rail at ss_cold
    now sets the working point as a nodeset (output and summing node at VCM), and the same sweep
    at ss_cold, ss_hot, ss_hot_bcs and ff_cold reaches the floor from VCM (INL 0.13 to 0.21 LSB).
 
+The line deck stopped under the planted Cff fault
+   The model benches' line deck carried three copies of the mux, one switch closed in each, to
+   read the mux's on-resistance while its transient stepped the line. With the drawn mux's
+   interlocked drivers in those copies, the planted Cff fault (a branch ten times faster) made
+   the run stop on "timestep too small" at ss_cold (node xmuxin.net5, inside a driver) and at
+   ff_cold (at 1.4 ns), so in the clean-clone CI run of commit 7255d7e the fault gave no INL
+   there and signoff did not count it as caught, although it read 1.3 to 1.9 LSB at the other
+   three corners. The mux copies now have their own deck (benches/model_rmux.sp), which reads
+   the drops at the operating point, where the drivers sit still.
+
 The strobe path still rippled the summing node
    With the delay cell's sink behind its own filter, the summing node N still moved by about
    350 uV peak to peak at every DE strobe at tt (vsig 0.5 V), and VINT with it, while vbn

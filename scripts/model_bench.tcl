@@ -174,6 +174,7 @@ set blocks {}
 foreach {name source} {
     trip benches/trip.sp
     line benches/model_line.sp
+    rmux benches/model_rmux.sp
     opamp benches/opamp.sp
     floor benches/model_floor.sp
     preamp_lag benches/model_preamp_lag.sp
@@ -190,7 +191,7 @@ wait_for $blocks
 if {[catch {
     set parameters [dict create VCM_V [expr {$vdd / 2.0}]]
     set parameters [dict merge $parameters \
-        [derive_line [figures_of [file join $work line]]] \
+        [derive_line [dict merge [figures_of [file join $work line]] [figures_of [file join $work rmux]]]] \
         [derive_opamp [figures_of [file join $work opamp]]] \
         [derive_floor [read_table [file join $work floor model_floor.txt]] [expr {$vdd / 2.0}]] \
         [derive_offset [figures_of [file join $work offset]]] \

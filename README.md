@@ -46,7 +46,7 @@ cell, so the strobe path's kicks on the shared bias line do not reach the summin
 
 The datasheet (doc/datasheet.rst) holds every figure with its limit, worst corner and source, and
 the area, supply current, noise estimate, linearity and plots. The main figures below come from the
-clean-clone CI run of commit 7255d7e (`signoff run`). Five cells enter every converter bench as
+clean-clone CI run of commit 456bba7 (`signoff run`). Five cells enter every converter bench as
 their extracted layouts (capacitance only, parallel fingers merged into one device each): the
 op-amp, the auto-zero switches, the preamp, the input mux and the latch. The level shifters, the
 bias cell, the delay cell, the DVDD sense and the passives enter as schematics with estimated
@@ -69,7 +69,7 @@ wire loads.
 | Transfer centring (project) | within 0.3 count | 0.066 | 0.151 (ss_cold) | adc64 |
 | AVDD current | at most 450 uA | 144.6 uA | (tt only) | adc64 |
 | Model against transistors | at most 1 count | 0 | 0 (every corner) | agree |
-| INL, 1024 counts, model | at most 1 LSB | 0.181 LSB | 0.208 LSB (ss_cold) | model |
+| INL, 1024 counts, model | at most 1 LSB | 0.193 LSB | 0.247 LSB (ss_cold) | model |
 | Preamp gain (project) | 20 to 35 | 28.2 | 21.2 (ss_hot_bcs) | preamp |
 | Current out of VIN without DVDD (project) | at most 10 nA | 0.016 nA | 0.020 nA (ff_cold) | pwrup |
 | Mux break-before-make (project, mux alone) | at least 20 ns | 40.8 ns | 25.6 ns (ss_hot_bcs) | inmux_cell |
@@ -83,7 +83,7 @@ ss_hot_bcs is not: over CI's ten seeds the spread reads -0.217 to +0.274 mV, whi
 over seeds 1 to 100 gives an sd of 0.063 mV, -0.199 to +0.179 mV at three sigma, with every seed
 within 0.2 mV (UMBIC sweeps, section Mismatch, 100 seeds). It stands in signoff/pending, so the
 converter's configuration prints SIGNOFF OPEN, and the five drawn cells' configurations print
-SIGNOFF PASS. RUN_LINE
+SIGNOFF PASS. That CI run took 38 min 23 s on 8 cores and 247 core-minutes of CPU (user 14,688 s, system 119 s), against 426 core-minutes before this change (signoff/pending, ci-cpu).
 
 The noise estimate covers the integrator in the INT phase, weighted by the
 1.024 ms window from 10 Hz up, with kT/C of the 30 pF auto-zero capacitor in quadrature. INL and

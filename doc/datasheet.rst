@@ -86,7 +86,9 @@ unr           dvdd           input below VCM
 ============  =============  ====================================================================
 
 While DVDD is below about 0.5 V every switch of the IP is held open from the AVDD side, so the
-ISFET output sees no load and neither reference is disturbed (at most a few pA flow into VIN).
+ISFET output sees no load and neither reference is disturbed (at most 0.020 nA flows into VIN, row
+pwrup_iin, at ff_cold in the clean-clone CI run of commit 456bba7, transistors with the drawn cells
+extracted).
 
 Figures
 -------
